@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# Makefile  ·  furl-null builds, runs and tests
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/furl.toml
+COSIM   := build/cosim/furl_search.vvp
+CORNERS := tt slow_hot slow_cold fast_cold
+
+.PHONY: all cosim search signoff test slice operating-points detector-curve clean
+
+all: cosim
+
+# ------------------------------------------------------------------------------
+# Builds
+# ------------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/furl_search.sv rtl/furl_search_cosim.sv scripts/build_cosim.sh
+	bash scripts/build_cosim.sh $@
+
+# ------------------------------------------------------------------------------
+# Main job and sign-off
+# ------------------------------------------------------------------------------
+
+search: $(COSIM)
+	signoff sim $(CONFIG) search --corner tt --out build/search -j 1
+
+signoff: $(COSIM)
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: $(COSIM)
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Design runs outside CI, results recorded in doc/
+# ------------------------------------------------------------------------------
+
+slice: $(COSIM)
+	signoff sim $(CONFIG) slice --corner tt --out build/slice -j 1
+
+operating-points:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) operating --corner $$corner --out build/operating_$$corner -j 1 || exit 1; \
+	done
+	$(PYTHON) scripts/operating_report.py
+
+detector-curve:
+	signoff sim $(CONFIG) detector_curve --corner tt --out build/detector_curve -j 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each entry gives the failure as it was met, its cause and the fix. Figures are from the schematic at typical unless an entry names a corner.
+
+1. Winding loss taken from the AC frequency
+-------------------------------------------
+
+The winding loss is a shunt of Q*w*L. Written with ngspice's hertz, it first shorted the hybrid in the operating point, where hertz is zero. With that floored, ngspice then solved the operating point again at every AC frequency, which made a null sweep of the whole canceller take over ten minutes. The shunt is now set at one frequency (fq). The trim search uses the carrier, and the null bench sweeps once coarse, then again finely around the null with the loss set there.
+
+2. Cap bank range low at both ends
+----------------------------------
+
+The first bank, with 14.4 fF units and a 1.27 pF fixed part, read 1.40 pF at code 0 and 4.95 pF at code 255. The off-state coupling of a unit was 0.04 of its value, well under the 0.15 that the budget allows, because the switch drain junction and the plate bus divide it to ground. The unit was cut to 13.0 fF and the fixed part raised to 1.59 pF, which gives 1.72 and 4.90 pF.
+
+3. RX amplifier current 21 % high
+---------------------------------
+
+The first amplifier ran 1.21 mA and put its drain at 0.69 V at typical. The sink was drawn with 5 um fingers against a 2 um reference, so the narrow-width shift of the reference set the ratio. The sink now uses 2 um fingers like its reference, and the bleed ratio is 56 rather than 60 because the bleed sits at a lower Vsd than its reference. The current is 1.01 mA at typical and the drain 0.69 V at slow_hot.
+
+4. RX input match at the limit
+------------------------------
+
+With a 6 pF coupling capacitor and a 64 um common-gate device the return loss was 10.0 dB. Both the series reactance of the capacitor and the source-node capacitance added to the input. The capacitor is now 9.8 pF and the device 48 um, which gives 13.5 dB at typical and 12.2 dB at fast_cold.
+
+5. Trim search lost a carrier
+-----------------------------
+
+An AC analysis with 'lin 2' between the two carriers returns one point in ngspice 45. The trim search now asks for three points (866, 915 and 964 MHz) and reads the first two.
+
+6. Servo amplifier gain short of the replica accuracy
+-----------------------------------------------------
+
+A four-device replica held at 40 mV left 2 to 2.7 mV of servo offset, 5 to 7 % of full scale, because a 1 um lv NMOS load limits the first stage to a gain near 20. The replica is now eight series devices at about 80 mV, with a 16 um input pair and a resized second stage. The offset is 0.2 to 0.45 mV.
+
+7. Servo phase margin 46 degrees at fast_cold
+---------------------------------------------
+
+A plain 0.2 pF Miller capacitor left 46 degrees at fast_cold, because the string's RC load puts a second pole near 20 MHz. The Miller capacitor is now 0.38 pF with a 15 kohm zero resistor, which gives 75 to 79 degrees over the corners.
+
+8. DAC switch tree would not reach an operating point
+-----------------------------------------------------
+
+Trees of NMOS only, PMOS only or a mix of the two did not converge from a cold start, and an NMOS tree cannot pass 0.55 V at slow_cold. The tree uses transmission gates throughout.
+
+9. Preamplifier stage 2 gain 13 to 20
+-------------------------------------
+
+A second stage with an rppd load and a bleed gave a gain of only 13 to 20. It now has a cascoded NMOS load with rppd common-mode feedback and a smaller input pair, which also lightens the Miller load on the storage capacitors. The gain is about 35.
+
+10. Preamplifier stage 1 bleed in triode at slow_hot
+----------------------------------------------------
+
+At slow_hot the stage-1 bleed left saturation, the gain fell to 8 and the noise rose to 94 uV. The stage now has a 75 kohm load with its output near 0.3 V. The noise estimate is 67 uV at slow_hot.
+
+11. Input switch noise
+----------------------
+
+At slow_hot the preamplifier input switches alone gave 43 to 54 uV of noise. They were widened, which took the total from 82 to 67 uV.
+
+12. Hold disturbed by the auto-zero switch
+------------------------------------------
+
+A series switch on the held input returned its charge unevenly and moved the hold by -211 uV, an offset of -176 uV. In auto-zero the live-side gate is now moved onto the hold, so both gates sit on the hold and the hold never connects to the live detector. The residual systematic offset is -66 uV at typical and -116 uV at slow_hot, which widens the dead band but is not part of the sigma row.
+
+13. Offset bisection stalled at latch regeneration
+--------------------------------------------------
+
+In 1 of 16 mismatch samples the time step collapsed while the latch regenerated, and a failed trial could corrupt the bisection. The offset deck integrates with Gear, sets a 1 Tohm shunt, puts 50 fF on the bias lines and checks that each trial ran to its end. The stall moved between seeds as these settings changed, so it may return in other seeds.
+
+14. Operating points cost seconds each
+--------------------------------------
+
+The whole canceller needs gmin stepping for every operating point, because neither the DAC servo nor the preamplifier converges by plain Newton steps, even from the previous solution. A trim point then costs 3 to 9 s. The trim search was cut to grids of 16, 4 and 1 codes in each direction, about 40 points a carrier.

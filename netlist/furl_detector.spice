@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* furl_detector.spice  ·  weak-inversion source-follower envelope detector
+* ------------------------------------------------------------------------------
+
+.subckt furl_detector IN OUT IB VDD VSS
+
+* bias diode, two units
+XMB1 IB  IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ long channel for matching
+XMB2 IB  IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* follower sink, one unit, 5 uA
+XMS  OUT IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* follower, bulk on the substrate
+XMF1 VDD IN OUT VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ W/L 40 in all keeps 5 uA in weak inversion
+XMF2 VDD IN OUT VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* output capacitor
+XCO  OUT VSS cap_cmim w=37u l=37u   $ 2.05 pF
+
+* wire load estimate
+C_out OUT VSS 15f   $ 60 um of Metal2 to the hold and preamplifier
+
+.ends

@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------------
+# furl_front.py  ·  canceller decks for the Python command benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CARRIERS = (866e6, 915e6)
+VEMF_6DBM = 0.448   # -6 dBm available from 100 ohm, peak
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_file(name):
+    value = os.environ.get(name)
+    if not value or not Path(value).is_file():
+        raise SimulationError(f"${name} is not set to a file; run this bench through signoff")
+    return value
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise SimulationError("$SIGNOFF_VDD is not set to a number") from None
+
+
+def bits(code):
+    if not 0 <= code <= 255 or int(code) != code:
+        raise ValueError(f"code {code} outside 0 to 255")
+    return [(int(code) >> bit) & 1 for bit in range(7, -1, -1)]
+
+
+def code_sources(cap, dac, vdd):
+    lines = [f"Vc{7 - n} C{7 - n} 0 dc {vdd * b:g}" for n, b in enumerate(bits(cap))]
+    lines += [f"Vd{7 - n} D{7 - n} 0 dc {vdd * b:g}" for n, b in enumerate(bits(dac))]
+    return lines
+
+
+def alter_codes(cap, dac, vdd):
+    lines = [f"alter vc{7 - n} dc = {vdd * b:g}" for n, b in enumerate(bits(cap))]
+    lines += [f"alter vd{7 - n} dc = {vdd * b:g}" for n, b in enumerate(bits(dac))]
+    return lines
+
+
+def canceller(title, stimulus, control, cap=0, dac=128, fq=915e6):
+    """A deck of the whole canceller in its front end, logic held idle."""
+    vdd = supply()
+    stdcell = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    lines = [
+        title,
+        f'.include "{signoff_file("SIGNOFF_HEADER")}"',
+        f'.include "{signoff_file("SIGNOFF_NETLIST")}"',
+        f'.include "{stdcell}"',
+        f'.include "{ROOT}/netlist/furl_canceller.spice"',
+        f'.include "{ROOT}/benches/frontend.inc"',
+        "",
+        "* supplies and reference",
+        f"Vdd  VDD 0 {vdd:g}",
+        "Vss  VSS 0 0",
+        "Iref 0 IREF 10u",
+        "Rref IREF 0 10Meg",
+        "",
+        "* front end",
+        f"Xxf  T A R furl_xfmr fq={fq:g}",
+        "Xmix RFOUT furl_mixer",
+        *stimulus,
+        "",
+        "* codes, logic idle with the preamplifier in auto-zero",
+        *code_sources(cap, dac, vdd),
+        "Vsa SA 0 0",
+        f"Vaz AZ 0 {vdd:g}",
+        "Vst ST 0 0",
+        "Xfurl T R RFOUT IREF C7 C6 C5 C4 C3 C2 C1 C0 D7 D6 D5 D4 D3 D2 D1 D0 SA AZ ST DOUT VDD VSS furl_canceller",
+        "",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def output_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        folder = os.environ["SIGNOFF_DIR"] = tempfile.mkdtemp(prefix="furl_")
+    return Path(folder)
+
+
+def run(deck, name):
+    """Run one deck in the bench's folder and return what ngspice printed."""
+    folder = output_folder()
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"\s*(Error|.*[Tt]imestep too small)", line)]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed on {path}: {errors[0] if errors else 'exit ' + str(done.returncode)}")
+    return done.stdout
+
+
+def read_rows(text, tag, width):
+    """Rows 'tag index v1 v2 ...' that a deck echoed, as a dict of index to values."""
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != [tag]:
+            continue
+        if len(words) != width + 2:
+            raise SimulationError(f"garbled row: {line!r}")
+        try:
+            rows[int(words[1])] = [float(word) for word in words[2:]]
+        except ValueError:
+            raise SimulationError(f"garbled row: {line!r}") from None
+    return rows

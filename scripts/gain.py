@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# gain.py  ·  antenna-to-RX gain at the trimmed codes
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+
+import furl_front as front
+import trim
+
+CARRIER = 915e6
+
+
+def main():
+    best = trim.search(trim.ac_rejection, (CARRIER,))
+    cap, dac, rejection = best[CARRIER]
+
+    # antenna from 50 ohm, TX port in 100 ohm
+    stimulus = ["Vant AE 0 dc 0 ac 1", "Rant AE A 50", "Rtx T 0 100"]
+    control = [f"ac lin 1 {CARRIER:.0f} {CARRIER:.0f}", "let g = mag(v(RFOUT))", 'echo "gain 0 $&g"']
+    text = front.run(front.canceller("* antenna-to-RX gain", stimulus, control, cap, dac), "gain")
+    amplitude = front.read_rows(text, "gain", 1)[0][0]
+    if not amplitude > 0:
+        raise front.SimulationError(f"RFOUT amplitude {amplitude} is not positive")
+
+    print(f"cap = {cap}")
+    print(f"dac = {dac}")
+    print(f"trim_rejection_db = {rejection:.3f}")
+    print(f"ant_rx_gain_db = {20 * math.log10(amplitude / 0.5):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (front.SimulationError, KeyError, ValueError) as error:
+        sys.exit(f"error: {error}")

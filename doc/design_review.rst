@@ -114,3 +114,22 @@ The findings of the review and the second reading are listed below.
      - START is a synchronised rising edge. DONE and the codes hold until the next edge or reset.
      - logic bench case with START held past DONE
      - run in CI
+
+2. Operating points (D1)
+------------------------
+
+The operating bench was run once at each corner on the schematic, outside CI, with `make operating-points`. The whole canceller sits at cap code 100 and DAC code 128 with the preamplifier in auto-zero. The table of every active device is in doc/operating_points.rst. The RX amplifier's own devices keep a positive margin at every corner (the common-gate device, the sink and the bleed), which closes the headroom case of D1. The devices below sit at or below zero margin at one or more corners, and are left open in signoff/pending.
+
+- Preamplifier, held in auto-zero for this run: the stage-1 loads n1a and n1b (down to -146 mV), the stage-1 tail mt1 (-121 mV) and the stage-2 loads n2a, n2b, k2a and k2b (-8 to -16 mV).
+- RX amplifier: the PMOS source of the gate-bias replica, mp1 (-62 mV at slow_hot, -21 mV at slow_cold).
+- DAC: the string source mp4 (-6 mV at slow_hot).
+
+3. Detector curve (D8)
+----------------------
+
+The detector transfer curve was run once at typical on the schematic (bench detector_curve). Its fitted square-law coefficient is 5.0 per volt squared, against the 5.4 that 1/(4*n^2*UT) gives at 27 C, so the budget's weaker figure holds.
+
+4. Whole-transient time (D10)
+-----------------------------
+
+A 100 ns slice of the whole transient (bench slice, typical, one thread, 25 ps) first took 150 s of CPU. The DAC was then rebuilt with fewer switches (doc/failures.rst, entry 15), and the slice takes 24 s. The four-step run is about 4.6 us, so it takes near 18 minutes at typical, three times the plan's 600 s.

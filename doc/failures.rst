@@ -72,3 +72,13 @@ In 1 of 16 mismatch samples the time step collapsed while the latch regenerated,
 --------------------------------------
 
 The whole canceller needs gmin stepping for every operating point, because neither the DAC servo nor the preamplifier converges by plain Newton steps, even from the previous solution. A trim point then costs 3 to 9 s. The trim search was cut to grids of 16, 4 and 1 codes in each direction, about 40 points a carrier.
+
+15. Whole transient ten times over its CPU budget
+-------------------------------------------------
+
+The first DAC decoded its 256-tap string with a full tree of 510 transmission gates. A 100 ns slice of the whole transient then took 150 s at typical, and the four-step run did not finish in 30 minutes. A timed run of the tree alone showed that its 1020 MOS made up nine tenths of each Newton iteration. The string is now 16 coarse segments with a 16-tap fine string hung across the selected one. Two 16-way trees choose the segment ends and a third the tap, which leaves 180 MOS in the decoder. The fine string is 256 times the segment, so the step at a segment edge is at most 1.25 LSB (0.71 % at slow_cold).
+
+16. Comparator stuck at 1.2 V and above
+---------------------------------------
+
+In the whole transient the search stopped after its first compare at tt and fast_cold, while it took its four steps at slow_hot and slow_cold. The latch read a rise at every strobe. The detector followed the amplifier drain, which sits 0.4 V under the supply, so its output reached 0.65 V at tt and 0.79 V at fast_cold, above the preamplifier's input range. The follower gate is now AC coupled from the drain through 5 pF and biased at 0.56 VDD, which puts the detector output at 0.27 to 0.48 V over the corners.

@@ -18,20 +18,20 @@ left out of the table. The counts at each corner are listed below.
      - off
    * - tt
      - 54
-     - 13
-     - 1159
+     - 29
+     - 303
    * - slow_hot
      - 54
-     - 10
-     - 1162
+     - 22
+     - 310
    * - slow_cold
      - 52
-     - 11
-     - 1163
+     - 19
+     - 315
    * - fast_cold
      - 54
-     - 15
-     - 1157
+     - 31
+     - 301
 
 The margin of every active device, in mV, is listed below. A negative margin means triode.
 
@@ -104,20 +104,25 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 131
      - 214
    * - xdac.xma
-     - 138
+     - 139
      - 102
      - 136
-     - 166
+     - 167
    * - xpre.xmt2
      - 254
      - 115
      - 123
      - 401
+   * - xdet.xms
+     - 237
+     - 153
+     - 124
+     - 321
    * - xdac.xmn2
      - 180
-     - 140
+     - 141
      - 273
-     - 201
+     - 200
    * - xdac.xmn1
      - 183
      - 150
@@ -173,21 +178,16 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 222
      - 319
      - 246
-   * - xdet.xms
-     - 381
+   * - xdac.xmt
+     - 242
      - 224
-     - 235
-     - 546
+     - 381
+     - 258
    * - xrx.xmb0
      - 243
      - 225
      - 346
      - 250
-   * - xdac.xmt
-     - 242
-     - 225
-     - 381
-     - 256
    * - xbias.xmn1
      - 423
      - 232
@@ -284,18 +284,18 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 555
      - 455
    * - xdet.xmf1
-     - 519
-     - 490
-     - 608
-     - 529
+     - 664
+     - 561
+     - 720
+     - 754
    * - xdet.xmf2
-     - 519
-     - 490
-     - 608
-     - 529
+     - 664
+     - 561
+     - 720
+     - 754
    * - xdac.xmn3
      - 666
-     - 666
+     - 665
      - 740
      - 672
    * - xdac.xmp2
@@ -309,12 +309,12 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 825
      - 1024
    * - xpre.xm1a
-     - 921
+     - 920
      - 782
-     - 979
+     - 980
      - 969
    * - xpre.xm1b
-     - 921
+     - 920
      - 782
-     - 979
+     - 980
      - 969

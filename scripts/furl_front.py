@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -122,3 +123,11 @@ def read_rows(text, tag, width):
         except ValueError:
             raise SimulationError(f"garbled row: {line!r}") from None
     return rows
+
+
+def guarded(main):
+    """Run a bench's main, and turn a failed simulation or a bad input into a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, OSError) as error:
+        sys.exit(f"error: {error}")

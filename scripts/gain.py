@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import sys
 
 import furl_front as front
 import trim
@@ -13,8 +12,7 @@ CARRIER = 915e6
 
 
 def main():
-    best = trim.search(trim.ac_rejection, (CARRIER,))
-    cap, dac, rejection = best[CARRIER]
+    cap, dac = trim.trimmed(CARRIER)
 
     # antenna from 50 ohm, TX port in 100 ohm
     stimulus = ["Vant AE 0 dc 0 ac 1", "Rant AE A 50", "Rtx T 0 100"]
@@ -24,14 +22,8 @@ def main():
     if not amplitude > 0:
         raise front.SimulationError(f"RFOUT amplitude {amplitude} is not positive")
 
-    print(f"cap = {cap}")
-    print(f"dac = {dac}")
-    print(f"trim_rejection_db = {rejection:.3f}")
     print(f"ant_rx_gain_db = {20 * math.log10(amplitude / 0.5):.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (front.SimulationError, KeyError, ValueError) as error:
-        sys.exit(f"error: {error}")
+    front.guarded(main)

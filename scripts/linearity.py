@@ -3,7 +3,6 @@
 # linearity.py  ·  rejection change from -20 to -6 dBm carrier
 # ------------------------------------------------------------------------------
 
-import sys
 
 import furl_front as front
 import rejection
@@ -51,7 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (front.SimulationError, rejection.WaveformError, KeyError, ValueError) as error:
-        sys.exit(f"error: {error}")
+    front.guarded(main)

@@ -5,7 +5,6 @@
 
 import csv
 import re
-import sys
 from pathlib import Path
 
 import furl_front as front
@@ -108,7 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (TableError, front.SimulationError, OSError) as error:
-        sys.exit(f"error: {error}")
+    front.guarded(main)

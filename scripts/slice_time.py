@@ -6,7 +6,6 @@
 import os
 import re
 import resource
-import sys
 
 import furl_front as front
 
@@ -40,7 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (front.SimulationError, KeyError) as error:
-        sys.exit(f"error: {error}")
+    front.guarded(main)

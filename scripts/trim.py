@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import sys
 
 import furl_front as front
 
@@ -72,6 +71,15 @@ def search(evaluate, carriers):
     return best
 
 
+def trimmed(carrier):
+    """Codes of the trim search at one carrier, printed with the rejection that they reach."""
+    cap, dac, rejection = search(ac_rejection, (carrier,))[carrier]
+    print(f"cap = {cap}")
+    print(f"dac = {dac}")
+    print(f"trim_rejection_db = {rejection:.3f}")
+    return cap, dac
+
+
 def main():
     best = search(ac_rejection, front.CARRIERS)
     for carrier, (cap, dac, rejection) in sorted(best.items()):
@@ -83,7 +91,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (front.SimulationError, ValueError) as error:
-        sys.exit(f"error: {error}")
+    front.guarded(main)

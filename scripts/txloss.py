@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import sys
 
 import furl_front as front
 import trim
@@ -22,22 +21,15 @@ def insertion_loss_db(v_antenna, vemf=1.0, r_source=100.0, r_antenna=50.0):
 
 
 def main():
-    best = trim.search(trim.ac_rejection, (CARRIER,))
-    cap, dac, rejection = best[CARRIER]
+    cap, dac = trim.trimmed(CARRIER)
 
     stimulus = ["Vtx TXE 0 dc 0 ac 1", "Rtx TXE T 100", "Rant A 0 50"]
     control = [f"ac lin 1 {CARRIER:.0f} {CARRIER:.0f}", "let va = mag(v(A))", 'echo "antenna 0 $&va"']
     text = front.run(front.canceller("* TX-to-antenna loss", stimulus, control, cap, dac), "txloss")
     v_antenna = front.read_rows(text, "antenna", 1)[0][0]
 
-    print(f"cap = {cap}")
-    print(f"dac = {dac}")
-    print(f"trim_rejection_db = {rejection:.3f}")
     print(f"insertion_loss_db = {insertion_loss_db(v_antenna):.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (front.SimulationError, KeyError, ValueError) as error:
-        sys.exit(f"error: {error}")
+    front.guarded(main)

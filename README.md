@@ -46,7 +46,7 @@ The project's own tests (measurement code, the logic benches under Icarus and th
 
 ## 4. Tools
 
-The project needs `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the version whose runtime ngspice's `ivlng` loads), Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. CI installs make, patch, NumPy and pytest, and expects the rest on the machine.
+The project needs `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the version whose runtime ngspice's `ivlng` loads), Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. CI installs make, NumPy and pytest, and expects the rest on the machine.
 
 ## 5. Contents
 

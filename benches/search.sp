@@ -52,16 +52,29 @@ tran 25p 4.6u 0 25p
 * checked start: reset held, codes at cap 0 and DAC 128
 meas tran start_time when v(START)=0.6 rise=1
 meas tran first_hold when v(SAMPLE)=0.6 fall=1
-meas tran fourth_strobe when v(STROBE)=0.6 rise=4
 meas tran det_first find v(xfurl.DET) at=first_hold
-meas tran det_fourth find v(xfurl.DET) at=fourth_strobe
 meas tran idd avg i(Vdd) from=start_time to=4.6u
+let idd_ma = -idd*1e3
+echo "detector_first_v = $&det_first"
+echo "idd_ma = $&idd_ma"
 
-* steps: code changes of the cap bank after START, read once a cycle
+* A search that stops early has no fourth strobe, and then prints no fall.
+let fourth_strobe = -1
+meas tran fourth_strobe when v(STROBE)=0.6 rise=4
+let window = 4.6u
+if fourth_strobe > 0
+  let window = fourth_strobe
+  meas tran det_fourth find v(xfurl.DET) at=fourth_strobe
+  let detector_fall_mv = (det_first - det_fourth)*1e3
+  echo "detector_fourth_v = $&det_fourth"
+  echo "detector_fall_mv = $&detector_fall_mv"
+end
+
+* steps: rises of the cap code by the coarse step of 16, read once a cycle
 let steps = 0
 let last = 0
 let when = 500n
-while when < fourth_strobe
+while when < window
   let code = 0
   let weight = 1
   let bit = 0
@@ -71,19 +84,12 @@ while when < fourth_strobe
     let weight = weight * 2
     let bit = bit + 1
   end
-  if code ne last
+  if code - last eq 16
     let steps = steps + 1
   end
   let last = code
   let when = when + 100n
 end
-
-let detector_fall_mv = (det_first - det_fourth)*1e3
-let idd_ma = -idd*1e3
-echo "detector_first_v = $&det_first"
-echo "detector_fourth_v = $&det_fourth"
-echo "detector_fall_mv = $&detector_fall_mv"
 echo "steps = $&steps"
-echo "idd_ma = $&idd_ma"
 .endc
 .end

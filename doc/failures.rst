@@ -82,3 +82,8 @@ The first DAC decoded its 256-tap string with a full tree of 510 transmission ga
 ---------------------------------------
 
 In the whole transient the search stopped after its first compare at tt and fast_cold, while it took its four steps at slow_hot and slow_cold. The latch read a rise at every strobe. The detector followed the amplifier drain, which sits 0.4 V under the supply, so its output reached 0.65 V at tt and 0.79 V at fast_cold, above the preamplifier's input range. The follower gate is now AC coupled from the drain through 5 pF and biased at 0.56 VDD, which puts the detector output at 0.27 to 0.48 V over the corners.
+
+17. Search still stops at its first compare at 1.2 V and above (open)
+---------------------------------------------------------------------
+
+With the detector output back in range (entry 16), the whole transient at tt and fast_cold still reads a rise at every strobe. At the first strobe the preamplifier outputs are 0.43 and 0.97 V, the right way round for a fall, but the latch output stays high from reset on. The latch with the same inputs and its kit-cell clock driver resolves correctly on its own at tt. The cause is not found yet, and the search rows stay open in signoff/pending.

@@ -28,9 +28,11 @@ The blocks and their connections are shown below. Each analog block is one hand-
 
 ## 2. Results
 
-The figures below come from one run of each bench at the typical corner (tt, 1.2 V, 27 C) on the schematic, with `signoff sim signoff/furl.toml BENCH --corner tt`. The full table over the four corners is written by `signoff run` into `build/signoff/furl/spec/table.md`, and `doc/datasheet.rst` gives the corners.
+Each figure below names the bench that made it. All come from the schematic (no block is drawn yet), from `signoff run signoff/furl.toml` over the four corners, and the limits are the specification's. The full table, with the least and greatest value of every row, is written to `build/signoff/furl/spec/table.md` by that run, and `doc/datasheet.rst` gives every corner.
 
-RESULTS_TABLE
+| row | bench | tt | worst corner | limit | status |
+|---|---|---|---|---|---|
+RESULT_ROWS
 
 ## 3. Use
 

@@ -101,7 +101,155 @@ START (a synchronised rising edge) clears the codes to cap 0 and DAC 128. A coar
 4. Performance
 --------------
 
-PERFORMANCE_TABLE
+The figures below come from `signoff run signoff/furl.toml` on the schematic at the four corners of section 2, with the specification's limits. The typical column is tt, and the worst corner is the one nearest its limit. No figure comes from an extracted layout or from the model yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bench
+     - typical
+     - worst corner
+     - limit
+     - status
+   * - null_low (MHz)
+     - null
+     - 757.3
+     - 794.8 (fast_cold)
+     - ≤ 825
+     - met
+   * - null_high (MHz)
+     - null
+     - 1215
+     - 1170 (slow_cold)
+     - ≥ 985
+     - met
+   * - gain (dB)
+     - gain
+     - 6.136
+     - 6.066 (fast_cold)
+     - ≥ 4
+     - met
+   * - tx_loss (dB)
+     - txloss
+     - 3.064
+     - 3.098 (fast_cold)
+     - ≤ 4.5
+     - met
+   * - linearity (dB)
+     - linearity
+     - 
+     - -5.281 (slow_hot)
+     - ≥ -3
+     - missed
+   * - supply_current (mA)
+     - search
+     - 1.23
+     - 1.23 (tt)
+     - ≤ 2
+     - met
+   * - search_steps (steps)
+     - search
+     - 1
+     - 1 (tt)
+     - ≥ 4
+     - missed
+   * - cancel_tt (dB)
+     - tune
+     - 59.47
+     - 59.47 (tt)
+     - ≥ 40
+     - met
+   * - cancel (dB)
+     - tune
+     - 59.47
+     - 55.5 (slow_hot)
+     - ≥ 40
+     - met
+   * - capbank_min (pF)
+     - capbank
+     - 1.719
+     - 1.719 (tt)
+     - ≤ 1.8
+     - met
+   * - capbank_max (pF)
+     - capbank
+     - 4.896
+     - 4.896 (tt)
+     - ≥ 4.8
+     - met
+   * - tuning_low (ohm)
+     - tuning
+     - 211.5
+     - 236.8 (slow_hot)
+     - ≤ 258.75
+     - met
+   * - tuning_high (ohm)
+     - tuning
+     - 556.1
+     - 500.8 (fast_cold)
+     - ≥ 431.25
+     - met
+   * - tuning_step (%)
+     - tuning
+     - 0.612
+     - 0.7116 (slow_cold)
+     - ≤ 1
+     - met
+   * - rx_match (dB)
+     - match
+     - 13.49
+     - 12.07 (fast_cold)
+     - ≥ 10
+     - met
+   * - hold_cap (pF)
+     - hold
+     - 3.185
+     - 2.89 (fast_cold)
+     - ≥ 2.5
+     - met
+   * - comparator_noise (uV rms)
+     - comparator
+     - 53.46
+     - 62.25 (slow_hot)
+     - ≤ 100
+     - met
+   * - servo_stability (deg)
+     - servo
+     - 77.4
+     - 76.26 (fast_cold)
+     - ≥ 45
+     - met
+   * - logic_bench (failures)
+     - logic
+     - 0
+     - 0 (tt)
+     - ≤ 0
+     - met
+   * - logic_reset (outputs)
+     - reset
+     - 0
+     - 0 (tt)
+     - ≤ 0
+     - met
+   * - gain_stretch (dB)
+     - gain
+     - 6.136
+     - 6.066 (fast_cold)
+     - ≥ 7
+     - missed (stretch)
+   * - search_fall (mV)
+     - search
+     - none
+     - none (tt, slow_cold, fast_cold); 67.6 at slow_hot
+     - ≥ 1
+     - missed
+   * - comparator_offset (uV sigma)
+     - offset
+     - none
+     - sample 8 of 16 did not converge
+     - ≤ 150
+     - not measured
 
 5. Open items
 -------------

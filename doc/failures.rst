@@ -86,4 +86,4 @@ In the whole transient the search stopped after its first compare at tt and fast
 17. Search still stops at its first compare at 1.2 V and above (open)
 ---------------------------------------------------------------------
 
-With the detector output back in range (entry 16), the whole transient at tt and fast_cold still reads a rise at every strobe. At the first strobe the preamplifier outputs are 0.43 and 0.97 V, the right way round for a fall, but the latch output stays high from reset on. The latch with the same inputs and its kit-cell clock driver resolves correctly on its own at tt. The cause is not found yet, and the search rows stay open in signoff/pending.
+With the detector output back in range (entry 16), the whole transient at tt and fast_cold still reads a rise at every strobe. A trace of the latch at tt shows why. The logic drops AZ on the same clock edge that raises STROBE, so the preamplifier outputs are still equal (0.709 V each) when the StrongARM fires, and the latch resolves within 3 ns on its own imbalance. The preamplifier outputs split the right way (0.40 and 1.12 V) only after the decision. At 1.08 V the slower latch gives the preamplifier a few nanoseconds first, which is why the slow corners took four steps. The fix is to end AZ one cycle before the strobe cycle (AZ in cycles 1 to 3 of a slot, cycle 4 left to amplify), which keeps 6 cycles a decision. It is not made yet, because the change needs the logic bench, the whole transient at every corner and CI run again. The search rows stay open in signoff/pending.

@@ -28,11 +28,35 @@ The blocks and their connections are shown below. Each analog block is one hand-
 
 ## 2. Results
 
-Each figure below names the bench that made it. All come from the schematic (no block is drawn yet), from `signoff run signoff/furl.toml` over the four corners, and the limits are the specification's. The full table, with the least and greatest value of every row, is written to `build/signoff/furl/spec/table.md` by that run, and `doc/datasheet.rst` gives every corner.
+Each figure below names the bench that made it. All come from the schematic (no block is drawn yet), from `signoff run signoff/furl.toml` over the four corners, and the limits are the specification's. The full table, with the least and greatest value of every row, is written to `build/signoff/furl/spec/table.md` by that run, and `doc/datasheet.rst` gives the same table with the operating conditions.
 
 | row | bench | tt | worst corner | limit | status |
 |---|---|---|---|---|---|
-RESULT_ROWS
+| null_low (MHz) | null | 757.3 | 794.8 (fast_cold) | ≤ 825 | met |
+| null_high (MHz) | null | 1215 | 1170 (slow_cold) | ≥ 985 | met |
+| gain (dB) | gain | 6.136 | 6.066 (fast_cold) | ≥ 4 | met |
+| tx_loss (dB) | txloss | 3.064 | 3.098 (fast_cold) | ≤ 4.5 | met |
+| linearity (dB) | linearity |  | -5.281 (slow_hot) | ≥ -3 | missed |
+| supply_current (mA) | search | 1.23 | 1.23 (tt) | ≤ 2 | met |
+| search_steps (steps) | search | 1 | 1 (tt) | ≥ 4 | missed |
+| cancel_tt (dB) | tune | 59.47 | 59.47 (tt) | ≥ 40 | met |
+| cancel (dB) | tune | 59.47 | 55.5 (slow_hot) | ≥ 40 | met |
+| capbank_min (pF) | capbank | 1.719 | 1.719 (tt) | ≤ 1.8 | met |
+| capbank_max (pF) | capbank | 4.896 | 4.896 (tt) | ≥ 4.8 | met |
+| tuning_low (ohm) | tuning | 211.5 | 236.8 (slow_hot) | ≤ 258.75 | met |
+| tuning_high (ohm) | tuning | 556.1 | 500.8 (fast_cold) | ≥ 431.25 | met |
+| tuning_step (%) | tuning | 0.612 | 0.7116 (slow_cold) | ≤ 1 | met |
+| rx_match (dB) | match | 13.49 | 12.07 (fast_cold) | ≥ 10 | met |
+| hold_cap (pF) | hold | 3.185 | 2.89 (fast_cold) | ≥ 2.5 | met |
+| comparator_noise (uV rms) | comparator | 53.46 | 62.25 (slow_hot) | ≤ 100 | met |
+| servo_stability (deg) | servo | 77.4 | 76.26 (fast_cold) | ≥ 45 | met |
+| logic_bench (failures) | logic | 0 | 0 (tt) | ≤ 0 | met |
+| logic_reset (outputs) | reset | 0 | 0 (tt) | ≤ 0 | met |
+| gain_stretch (dB) | gain | 6.136 | 6.066 (fast_cold) | ≥ 7 | missed (stretch) |
+| search_fall (mV) | search | none | none (tt, slow_cold, fast_cold); 67.6 at slow_hot | ≥ 1 | missed |
+| comparator_offset (uV sigma) | offset | none | sample 8 of 16 did not converge | ≤ 150 | not measured |
+
+The search rows miss because the logic drops AZ on the clock edge that raises the latch strobe, so the latch fires before the preamplifier has amplified (doc/failures.rst, entry 17). The rows of the calibration model, the logic flow and the drawn core have no bench yet. All of these are listed in `signoff/pending`.
 
 ## 3. Use
 
@@ -67,4 +91,4 @@ The repository is laid out as listed below.
 
 ## 6. Run times
 
-RUN_TIMES
+`.ci/run` took 1934 s of wall time on 8 cores in a fresh clone with an empty HOME, most of it the four whole transients, which run side by side. A 100 ns slice of the whole transient (bench slice, typical, one thread, 25 ps steps) takes 24 s of CPU, so the four-step run of about 4.6 us takes near 20 minutes at each corner.

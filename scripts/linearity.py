@@ -3,7 +3,6 @@
 # linearity.py  ·  rejection change from -20 to -6 dBm carrier
 # ------------------------------------------------------------------------------
 
-
 import furl_front as front
 import rejection
 import trim

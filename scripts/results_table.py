@@ -9,7 +9,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 
 
 def rows(values_csv):
@@ -23,9 +22,7 @@ def rows(values_csv):
 
 def worst(row, values):
     """The corner nearest the limit, and its value."""
-    bound = row.get("min", row.get("max"))
-    if bound is None or not values:
-        return None
+    bound = row["min"] if "min" in row else row["max"]
     sign = 1 if "min" in row else -1
     return min(values.items(), key=lambda item: sign * (item[1][0] - bound))
 

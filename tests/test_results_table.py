@@ -1,0 +1,32 @@
+# ------------------------------------------------------------------------------
+# test_results_table.py  ·  worst corner of a results row
+# ------------------------------------------------------------------------------
+
+import pytest
+
+import results_table
+
+
+def test_worst_of_a_min_row_in_both_orders():
+    row = {"min": 4}
+    assert results_table.worst(row, {"tt": (6.1, "dB"), "fast_cold": (5.0, "dB")})[0] == "fast_cold"
+    assert results_table.worst(row, {"fast_cold": (5.0, "dB"), "tt": (6.1, "dB")})[0] == "fast_cold"
+
+
+def test_worst_of_a_max_row_in_both_orders():
+    row = {"max": 4.5}
+    assert results_table.worst(row, {"tt": (3.1, "dB"), "slow_hot": (3.9, "dB")})[0] == "slow_hot"
+    assert results_table.worst(row, {"slow_hot": (3.9, "dB"), "tt": (3.1, "dB")})[0] == "slow_hot"
+
+
+def test_rows_from_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,6.1,dB,schematic\ngain,slow_hot,5.2,dB,schematic\n")
+    assert results_table.rows(path) == {"gain": {"tt": (6.1, "dB"), "slow_hot": (5.2, "dB")}}
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,banana,dB,schematic\n")
+    with pytest.raises(ValueError):
+        results_table.rows(path)

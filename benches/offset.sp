@@ -5,7 +5,8 @@ furl-null residual comparator offset after auto-zero, by bisection
 *
 * Each trial is one decision as the search logic makes it. The hold samples the
 * detector, the RX drain steps by delta one cycle later, the preamplifier
-* auto-zeroes for four cycles, and the latch strobes one cycle after AZ falls.
+* auto-zeroes for the next three cycles, amplifies for one, and the latch strobes
+* in the cycle after that.
 * The input is V(DET) just before the strobe less V(HLD) just after SAMPLE falls,
 * so the comparator's own disturbance of the hold counts as offset. The offset is
 * that input at the decision threshold (positive when DOUT needs live > held).
@@ -56,7 +57,7 @@ rsmp  PS  PSR 1k
 XBS1  SMP  PSR VDD 0 sg13g2_buf_1
 XBS2  SMPB PSR VDD 0 sg13g2_inv_1
 
-vaz   PA  0 dc {vdd} pwl(0 {vdd} 20n {vdd} 21n 0 200n 0 201n {vdd} 600n {vdd} 601n 0)
+vaz   PA  0 dc {vdd} pwl(0 {vdd} 20n {vdd} 21n 0 300n 0 301n {vdd} 600n {vdd} 601n 0)
 raz   PA  PAR 1k
 XBA1  AZ  PAR VDD 0 sg13g2_buf_1
 XBA2  AZB PAR VDD 0 sg13g2_inv_1

@@ -40,14 +40,16 @@ module furl_search (
 
     // Every slot begins with a code change in its cycle 0.
     //
-    //   slot            cycles   1-4   5        6        7
-    //   SETTLE_SAMPLE   7        AZ    SAMPLE   -
-    //   STROBE_SAMPLE   8        AZ    STROBE   SAMPLE   -
-    //   STROBE_ONLY     6        AZ    STROBE
+    //   slot            cycles   1-3   4         5        6        7
+    //   SETTLE_SAMPLE   7        AZ    -         SAMPLE   -
+    //   STROBE_SAMPLE   8        AZ    amplify   STROBE   SAMPLE   -
+    //   STROBE_ONLY     6        AZ    amplify   STROBE
     //
-    // CMP is taken on the edge that ends STROBE. A slot that samples ends with
-    // an empty cycle, so SAMPLE is low for a whole cycle before the next code
-    // goes out and the charge of the cap switches never reaches the hold.
+    // AZ falls a whole cycle before STROBE rises, because a latch strobed as AZ
+    // falls fires on equal preamplifier outputs. CMP is taken on the edge that
+    // ends STROBE. A slot that samples ends with an empty cycle, so SAMPLE is low
+    // for a whole cycle before the next code goes out and the charge of the cap
+    // switches never reaches the hold.
     typedef enum logic [1:0] {
         SETTLE_SAMPLE,
         STROBE_SAMPLE,
@@ -304,7 +306,7 @@ module furl_search (
             DONE          <= done_next;
 
             // analog controls straight from flops
-            AZ     <= busy_next && count_next >= 3'd1 && count_next <= 3'd4;
+            AZ     <= busy_next && count_next >= 3'd1 && count_next <= 3'd3;
             STROBE <= busy_next && count_next == 3'd5 && slot_next != SETTLE_SAMPLE;
             SAMPLE <= busy_next && ((slot_next == SETTLE_SAMPLE && count_next == 3'd5)
                                  || (slot_next == STROBE_SAMPLE && count_next == 3'd6));

@@ -87,8 +87,8 @@ module furl_search_tb;
                 fail("AZ, SAMPLE and STROBE overlap");
             if ((SAMPLE || STROBE) && settled_cycles < 5)
                 fail("SAMPLE or STROBE before the code settled");
-            if (STROBE && az_history != 4'b1111)
-                fail("STROBE without four cycles of auto-zero");
+            if (STROBE && az_history != 4'b1110)
+                fail("STROBE without three cycles of auto-zero and one to amplify");
             if (SAMPLE && last_sample)
                 fail("SAMPLE high for more than one cycle");
             if (STROBE && last_strobe)

@@ -37,7 +37,7 @@ def lower_change(changes):
 
 
 def main():
-    best = trim.search(trim.ac_rejection, front.CARRIERS)
+    best = trim.search_codes(front.CARRIERS)
     changes = {}
     for carrier, (cap, dac, _) in sorted(best.items()):
         mhz = round(carrier / 1e6)

@@ -7,7 +7,7 @@ CONFIG  := signoff/furl.toml
 COSIM   := build/cosim/furl_search.vvp
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: all cosim search signoff test slice operating-points detector-curve clean
+.PHONY: all cosim search signoff test slice search-step operating-points detector-curve clean
 
 all: cosim
 
@@ -43,6 +43,12 @@ test: $(COSIM)
 
 slice: $(COSIM)
 	signoff sim $(CONFIG) slice --corner tt --out build/slice -j 1
+
+# the search bench's step against half of it, side by side
+search-step: $(COSIM)
+	signoff sim $(CONFIG) search --corner tt --out build/search -j 1 & \
+	signoff sim $(CONFIG) search_fine --corner tt --out build/search_fine -j 1; \
+	status=$$?; wait $$! || status=1; exit $$status
 
 operating-points:
 	for corner in $(CORNERS); do \

@@ -5,6 +5,11 @@
 .include benches/frontend.inc
 .param fc=915e6 vemf=0.448
 
+* A 1 Tohm shunt on every node, because without it the operating point at
+* slow_cold fails gmin and source stepping and falls back to a transient one. It
+* moves the hold by under 1 uV in the run.
+.option rshunt=1e12
+
 * supplies and reference
 Vdd  VDD 0 {vdd}
 Vss  VSS 0 0
@@ -19,9 +24,12 @@ Rant A 0 50
 Xmix RFOUT furl_mixer
 
 * clock, reset and start through 1 kohm, 1 ns edges
+* RST_N and START move between clock edges. With the reset synchroniser and the
+* START edge detector, the first slot begins at 550 ns and the fourth strobe
+* rises near 4.15 us.
 Vclk CLKS 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Vrst RSTS 0 pwl(0 0 150n 0 151n {vdd})
-Vsta STAS 0 pwl(0 0 450n 0 451n {vdd} 650n {vdd} 651n 0)
+Vrst RSTS 0 pwl(0 0 20n 0 21n {vdd})
+Vsta STAS 0 pwl(0 0 280n 0 281n {vdd} 500n {vdd} 501n 0)
 Rclk CLKS CLK 1k
 Rrst RSTS RSTN 1k
 Rsta STAS START 1k
@@ -47,13 +55,16 @@ Cdone DONE 0 5f
 set num_threads=1
 save v(START) v(SAMPLE) v(STROBE) v(AZ) v(DQ) v(xfurl.DET) v(xfurl.HELD) vdd#branch
 save v(C7) v(C6) v(C5) v(C4) v(C3) v(C2) v(C1) v(C0)
-tran 25p 4.6u 0 25p
+* 50 ps steps are enough, because only the detector fall is read here, and the
+* step is then limited by truncation error as much as by the maximum. A run at
+* 25 ps is the check (make search-step).
+tran 50p 4.17u 0 50p
 
 * checked start: reset held, codes at cap 0 and DAC 128
 meas tran start_time when v(START)=0.6 rise=1
 meas tran first_hold when v(SAMPLE)=0.6 fall=1
 meas tran det_first find v(xfurl.DET) at=first_hold
-meas tran idd avg i(Vdd) from=start_time to=4.6u
+meas tran idd avg i(Vdd) from=start_time to=4.17u
 let idd_ma = -idd*1e3
 echo "detector_first_v = $&det_first"
 echo "idd_ma = $&idd_ma"
@@ -61,7 +72,7 @@ echo "idd_ma = $&idd_ma"
 * A search that stops early has no fourth strobe, and then prints no fall.
 let fourth_strobe = -1
 meas tran fourth_strobe when v(STROBE)=0.6 rise=4
-let window = 4.6u
+let window = 4.17u
 if fourth_strobe > 0
   let window = fourth_strobe
   meas tran det_fourth find v(xfurl.DET) at=fourth_strobe

@@ -7,7 +7,7 @@ CONFIG  := signoff/furl.toml
 COSIM   := build/cosim/furl_search.vvp
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: all cosim search signoff test slice search-step operating-points detector-curve clean
+.PHONY: all cosim search signoff test slice search-step cpu-times operating-points detector-curve clean
 
 all: cosim
 
@@ -49,6 +49,10 @@ search-step: $(COSIM)
 	signoff sim $(CONFIG) search --corner tt --out build/search -j 1 & \
 	signoff sim $(CONFIG) search_fine --corner tt --out build/search_fine -j 1; \
 	status=$$?; wait $$! || status=1; exit $$status
+
+# CPU time of each bench at typical, one at a time, into build/cpu_times.md
+cpu-times: $(COSIM)
+	bash scripts/cpu_times.sh
 
 operating-points:
 	for corner in $(CORNERS); do \

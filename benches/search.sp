@@ -7,7 +7,8 @@
 
 * A 1 Tohm shunt on every node, because without it the operating point at
 * slow_cold fails gmin and source stepping and falls back to a transient one. It
-* moves the hold by under 1 uV in the run.
+* also sets the start of the floating hold, which the first sample does not wholly
+* clear.
 .option rshunt=1e12
 
 * supplies and reference

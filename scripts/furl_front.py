@@ -72,7 +72,7 @@ def hold_elements():
 
 
 def hold_control():
-    """Solve the operating point, then hold each held node at its own voltage through 1 mohm.
+    """Solve the operating point, then hold each held node at its own voltage through 1 milliohm.
 
     Every ac solves the operating point from cold, and the canceller takes about 300
     Newton iterations of gmin stepping to get there. The held nodes do not move with the

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (R1 to R3). Each finding below is listed with its failing case, its severity, the fix taken and the test or run that covers it. The last column says whether that test or run has been run on the present design, and on what.
+The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (R1 to R3), and the runs of the first circuit a fourth (R4). The first circuit was then reviewed as built (C1 to C12, section 5). Each finding is listed with its failing case, its severity, the fix taken and the test or run that covers it. The last column says whether that test or run has been run on the present design, and on what.
 
 1. Findings
 -----------
@@ -114,6 +114,12 @@ The findings of the review and the second reading are listed below.
      - START is a synchronised rising edge. DONE and the codes hold until the next edge or reset.
      - logic bench case with START held past DONE
      - run in CI
+   * - R4
+     - The first sample after reset keeps 10 to 24 mV of the hold's start, because the detector follower pulls its output and the hold down with its 5 uA sink only. A later sample in which the detector falls should keep part of the step in the same way (not run yet).
+     - moderate
+     - Not fixed yet. A stronger pull-down in the detector while SAMPLE is high, or a hold reset before the first sample, is to be weighed against the supply current and the hold's pedestal.
+     - two runs of the search deck to 1.3 us from two start states of the hold (section 4)
+     - schematic, tt, run outside CI
 
 2. Operating points (D1)
 ------------------------
@@ -132,4 +138,130 @@ The detector transfer curve was run once at typical on the schematic (bench dete
 4. Whole-transient time (D10)
 -----------------------------
 
-A 100 ns slice of the whole transient (bench slice, typical, one thread, 25 ps) first took 150 s of CPU. The DAC was then rebuilt with fewer switches (doc/failures.rst, entry 15), and the slice takes 24 s. The four-step run is about 4.6 us, so it takes near 18 minutes at typical, three times the plan's 600 s.
+A 100 ns slice of the whole transient (bench slice, typical, one thread) first took 150 s of CPU at 25 ps. The DAC was then rebuilt with fewer switches (doc/failures.rst, entry 15), and the slice took 24 s. The search bench now runs at 50 ps over 4.17 us (doc/failures.rst, entry 18). ngspice's own accounting of a slice gives 85 % of the time to device evaluation and about 3.1 Newton iterations a time point. Of the 452 compact-model instances, 252 are in the DAC.
+
+The step was checked by running the same deck at 25 ps (make search-step, bench search_fine, typical, schematic). The first four runs below were made on an earlier machine with four to seven other simulations beside them and without the 1 Tohm shunt of doc/failures.rst, entry 19. The last two are the present deck, on the machine that made the README's run times: the 50 ps run alone (make cpu-times), the 25 ps run beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - step
+     - detector fall
+     - CPU
+   * - search, START at 380 ns, 4.3 us
+     - 50 ps
+     - 61.1 mV
+     - 491 s
+   * - search_fine, same deck
+     - 25 ps
+     - 59.7 mV
+     - 905 s
+   * - search, START at 280 ns, 4.17 us
+     - 60 ps
+     - 60.4 mV
+     - 621 s
+   * - search, START at 280 ns, 4.17 us
+     - 50 ps
+     - 60.3 mV
+     - 648 s
+   * - search, present deck with the shunt
+     - 50 ps
+     - 52.9 mV
+     - 1067 s
+   * - search_fine, same deck
+     - 25 ps
+     - 51.6 mV
+     - 2025 s
+
+The falls at 50 and 25 ps agree within 2.6 % on the present deck and 2.4 % on the earlier one, inside the 10 % that the plan allows. The 60 ps run was slower than the 50 ps one, because truncation error already holds the step near 48 ps and the larger maximum only added rejected steps (613 in 100 ns against 74). The same slice takes 12.9 s on the earlier machine and 28.3 s on the present one, so the CPU time of a run changes by a factor of two between machines of this kind and by up to a third with the load of one machine. The whole transient keeps to its 600 s budget on neither machine under load, and on the present one not even alone (section 5, C2).
+
+The shunt lowered the fall at tt from 60.3 to 52.9 mV. Two runs to 1.3 us with and without it (typical, schematic, outside CI) show why. The detector output is 509.8 mV before the first sample in both. The hold, which floats while RST_N is low, starts at 566.7 mV with the shunt and 622.4 mV without. The first sample shares its charge with the detector's output capacitor, and the follower pulls both down with its 5 uA sink only, so at the end of the sample the hold still reads 520.0 and 534.2 mV, and the detector 516.3 and 523.7 mV. The fall is taken from that first reading, so it moves by the 7.4 mV difference. The same slow pull-down should leave part of any downward step of the detector in a later sample as well; no run has measured that yet (section 1, R4).
+
+5. Review of the first circuit
+------------------------------
+
+The findings of the review of the first circuit are listed below. C6, C8, C9 and C12 belong to the calibration model and the logic bench around it, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - run
+   * - C1
+     - AZ fell on the strobe edge, so at 1.2 V and above the latch fired on equal preamplifier outputs and the search stopped after one step.
+     - serious
+     - AZ in cycles 1 to 3 of a slot, cycle 4 to amplify, STROBE in cycle 5 (doc/failures.rst, entry 17).
+     - search_fall and search_steps at four corners; logic bench assertion on the phase order; offset bench with the same phase timing
+     - search at four corners and logic bench: schematic, run; the comparator's settling transient for 100 uV and 1 mV of either sign: not run yet
+   * - C2
+     - The whole transient took 18 to 37 minutes of CPU a corner, and CI would pass 120 minutes on a 2-core machine.
+     - serious
+     - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), which halved tune. Still open: on the machine of the README's run times the whole transient takes 1067 s at tt, tune 112 s, linearity 411 s and the hold bench 17 s, against 600, 90, 90 and 15 s. The DAC decoder (252 of 452 instances) is the next lever for the transient.
+     - CPU time of each bench at typical in the README (make cpu-times); core-minutes of CI
+     - every bench timed at typical, one at a time; the whole of CI took 115.8 core-minutes; four benches over their budgets
+   * - C3
+     - Rejection falls 5.3 dB from -20 to -6 dBm at slow_hot.
+     - serious
+     - Not fixed yet. The settled window (C10) comes first, then the amplitude-dependent element.
+     - linearity row at slow_hot
+     - run in CI, missed (attempt 1 of 3)
+   * - C4
+     - Preamplifier loads and tail, the RX gate-bias replica source and the DAC string source below 50 mV of margin.
+     - moderate
+     - Not fixed yet.
+     - operating-point table at four corners, both preamplifier phases
+     - table of the first circuit only (section 2)
+   * - C5
+     - One offset sample stopped with 'timestep too small', so the offset row had no sigma.
+     - moderate
+     - With the phase timing of C1 all 16 samples run to a figure at tt (34.3 uV sigma). No deck setting was changed for it.
+     - comparator_offset row, 16 samples
+     - schematic, run
+   * - C6
+     - The decision noise is the comparator's plus the detector's and the hold's.
+     - minor
+     - The model adds the detector and hold terms.
+     - calibration rows
+     - not built yet
+   * - C7
+     - The replica was to be interdigitated with a pair in a block that is not drawn.
+     - minor
+     - The pair devices are interdigitated about a common centre; the replica rests on the servo's margin.
+     - tuning rows on the extracted tuning resistor
+     - not built yet
+   * - C8
+     - The model-moving fault cannot be caught by agreement or cal_cycles.
+     - serious
+     - Aim it at the rejection rows.
+     - the fault's entry
+     - not built yet
+   * - C9
+     - Agreement codes fixed in the bench miss the null at other corners.
+     - serious
+     - Fixed offsets from the bench's own model codes, at least six points at 45 dB or less.
+     - agreement row
+     - not built yet
+   * - C10
+     - Rejection and linearity windows close before the switch-node ties settle.
+     - serious
+     - Not fixed yet.
+     - linearity and rejection rows
+     - not run yet
+   * - C11
+     - Rows were held at more corners than the lock names.
+     - minor
+     - Every row runs at the corners of its locked entry, and the bank rows at tt only.
+     - the configuration
+     - run in CI
+   * - C12
+     - The logic bench's plant, reset in mid-calibration and START high at reset release need stated ends.
+     - minor
+     - Reset in mid-run returns the logic to idle, and START held high through reset starts nothing. Each has a logic bench case with that stated end. The plant with its parameters from a fixed case is not built yet.
+     - logic bench cases
+     - reset and START cases: run in CI; model plant: not built yet

@@ -83,7 +83,27 @@ The first DAC decoded its 256-tap string with a full tree of 510 transmission ga
 
 In the whole transient the search stopped after its first compare at tt and fast_cold, while it took its four steps at slow_hot and slow_cold. The latch read a rise at every strobe. The detector followed the amplifier drain, which sits 0.4 V under the supply, so its output reached 0.65 V at tt and 0.79 V at fast_cold, above the preamplifier's input range. The follower gate is now AC coupled from the drain through 5 pF and biased at 0.56 VDD, which puts the detector output at 0.27 to 0.48 V over the corners.
 
-17. Search still stops at its first compare at 1.2 V and above (open)
----------------------------------------------------------------------
+17. Search stopped at its first compare at 1.2 V and above
+----------------------------------------------------------
 
-With the detector output back in range (entry 16), the whole transient at tt and fast_cold still reads a rise at every strobe. A trace of the latch at tt shows why. The logic drops AZ on the same clock edge that raises STROBE, so the preamplifier outputs are still equal (0.709 V each) when the StrongARM fires, and the latch resolves within 3 ns on its own imbalance. The preamplifier outputs split the right way (0.40 and 1.12 V) only after the decision. At 1.08 V the slower latch gives the preamplifier a few nanoseconds first, which is why the slow corners took four steps. The fix is to end AZ one cycle before the strobe cycle (AZ in cycles 1 to 3 of a slot, cycle 4 left to amplify), which keeps 6 cycles a decision. It is not made yet, because the change needs the logic bench, the whole transient at every corner and CI run again. The search rows stay open in signoff/pending.
+With the detector output back in range (entry 16), the whole transient at tt and fast_cold still read a rise at every strobe. A trace of the latch at tt showed why. The logic dropped AZ on the same clock edge that raised STROBE, so the preamplifier outputs were still equal (0.709 V each) when the StrongARM fired, and the latch resolved within 3 ns on its own imbalance. The preamplifier outputs split the right way (0.40 and 1.12 V) only after the decision. At 1.08 V the slower latch gave the preamplifier a few nanoseconds first, which is why the slow corners took four steps. AZ now covers cycles 1 to 3 of a slot, and cycle 4 is left for the preamplifier to amplify, so a decision still takes 6 cycles. The logic bench checks that every strobe follows three cycles of AZ and one without. The offset bench uses the same phase timing. The whole transient now takes its four steps at all four corners (search bench, schematic).
+
+18. Whole transient over its CPU budget
+---------------------------------------
+
+With entry 17 fixed, the whole transient at 25 ps took 905 s of CPU at tt, against a budget of 600 s a corner. Device evaluation is 85 % of the time (ngspice's own accounting of a 100 ns slice), and the DAC makes up 252 of the 452 compact-model instances, so solver and tolerance settings gained 7 % at most. The step was raised to 50 ps, which gave 491 s at tt but 617 s at slow_cold. The bench now releases reset before the first clock edge, raises START two cycles earlier, stops about 20 ns after the fourth strobe and runs at 50 ps. Only the detector fall is read, and the 25 ps run is kept as a check (make search-step). A 60 ps step was also tried and took more CPU than 50 ps, because truncation error already holds the step near 48 ps and the larger maximum only added rejected steps. These times were taken on an earlier machine. On the machine of the README's run times the present deck takes 1067 s alone at tt, so the transient is still over its budget (signoff/pending, ci-time).
+
+19. Operating point of the whole transient failed at slow_cold
+--------------------------------------------------------------
+
+At slow_cold the search bench took 828 s of CPU against about 650 s at the other corners. Its log showed dynamic gmin, true gmin and source stepping all failing, then a transient operating point, ten times over as the logic's event loop settled. The run began from that transient solution rather than a checked operating point. A 1 Tohm shunt on every node (as the offset bench already uses) lets dynamic gmin stepping converge at slow_cold, and the run now takes 511 s there on the earlier machine. The shunt also sets the voltage of the hold, which floats while reset is held, and the first sample does not wholly clear it, so the fall at tt went from 60.3 to 52.9 mV (design review, section 4 and finding R4).
+
+20. Trim search twice over its CPU budget
+-----------------------------------------
+
+The tune bench took 181 s of CPU at tt against 90 s. Every trim point called ac, which solved the canceller's operating point from cold through about 335 Newton iterations of gmin stepping, and every search step started a new ngspice that parsed the deck again. The trim search now keeps one ngspice session in pipe mode for both carriers, altering the winding loss between them. After the first operating point, the code-independent nodes of the DAC servo, the preamplifier and the latch are held at their own voltages through 1 milliohm, as the tuning bench holds the servo. None of them carries signal that reaches R, and the bench trim_holds shows the rejection at five codes and both carriers moving by 0.00006 dB at slow_hot with the holds. Tune then took 39 to 74 s over the corners on an earlier machine, with the same codes and figures, and takes 112 s at tt on the machine of the README's run times, still over its budget there.
+
+21. Rejection falls with TX level at slow_hot (open)
+----------------------------------------------------
+
+The linearity bench takes the codes of the AC trim search and measures the rejection in a 5 ps transient at -20 and at -6 dBm, with 24 ns to settle before an 8-cycle window. At slow_hot the rejection at 915 MHz falls from 69.6 to 64.4 dB, and at 866 MHz by 0.57 dB, so the row reads -5.28 dB against a limit of -3 dB (first attempt, schematic, signoff run). The fall means that an element of the balance network changes its admittance with the carrier's swing, most likely the bank's switches or the triode pair of the tuning resistor. Which one is not isolated yet. That window opens before the switch-node ties have settled for five time constants, so a settled window comes first, then a diagnostic run that holds each element in turn.

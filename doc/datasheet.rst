@@ -96,7 +96,7 @@ The canceller is specified from 1.08 to 1.32 V and from -40 to 105 C. Calibratio
 3. Calibration
 --------------
 
-START (a synchronised rising edge) clears the codes to cap 0 and DAC 128. A coarse cap search steps by 16 until the detector output rises, and a fine cap search then compares the probe pair c-4 and c+4 in both orders. The DAC is searched the same way from 128 with a probe pair of 32, coarse steps of 16 and fine steps of 1, and a last fine cap search follows. The centre moves only when both orders agree, so comparator offset and hold pedestal make a symmetric dead band rather than a bias. Each decision takes 6 cycles after a code change (4 of them with the preamplifier in auto-zero) and a sample 2 more. SAMPLE always falls a cycle before a code changes. The worst case is 1270 cycles from START to DONE, against the 2048 that the specification allows (logic bench, Icarus).
+START (a synchronised rising edge) clears the codes to cap 0 and DAC 128. A coarse cap search steps by 16 until the detector output rises, and a fine cap search then compares the probe pair c-4 and c+4 in both orders. The DAC is searched the same way from 128 with a probe pair of 32, coarse steps of 16 and fine steps of 1, and a last fine cap search follows. The centre moves only when both orders agree, so comparator offset and hold pedestal make a symmetric dead band rather than a bias. Each decision takes 6 cycles after a code change: 3 with the preamplifier in auto-zero, 1 in which it amplifies and 1 to strobe the latch. A sample takes 2 more. SAMPLE always falls a cycle before a code changes. The worst case is 1270 cycles from START to DONE, against the 2048 that the specification allows (logic bench, Icarus).
 
 4. Performance
 --------------
@@ -138,7 +138,7 @@ The figures below come from `signoff run signoff/furl.toml` on the schematic at 
      - met
    * - linearity (dB)
      - linearity
-     - 
+     -
      - -5.281 (slow_hot)
      - ≥ -3
      - missed
@@ -148,12 +148,18 @@ The figures below come from `signoff run signoff/furl.toml` on the schematic at 
      - 1.23 (tt)
      - ≤ 2
      - met
+   * - search_fall (mV)
+     - search
+     - 52.93
+     - 39.96 (fast_cold)
+     - ≥ 1
+     - met
    * - search_steps (steps)
      - search
-     - 1
-     - 1 (tt)
+     - 4
+     - 4 (tt)
      - ≥ 4
-     - missed
+     - met
    * - cancel_tt (dB)
      - tune
      - 59.47
@@ -214,6 +220,12 @@ The figures below come from `signoff run signoff/furl.toml` on the schematic at 
      - 62.25 (slow_hot)
      - ≤ 100
      - met
+   * - comparator_offset (uV sigma, 16 samples)
+     - offset
+     - 34.35
+     - 34.35 (tt)
+     - ≤ 150
+     - met
    * - servo_stability (deg)
      - servo
      - 77.4
@@ -238,18 +250,6 @@ The figures below come from `signoff run signoff/furl.toml` on the schematic at 
      - 6.066 (fast_cold)
      - ≥ 7
      - missed (stretch)
-   * - search_fall (mV)
-     - search
-     - none
-     - none (tt, slow_cold, fast_cold); 67.6 at slow_hot
-     - ≥ 1
-     - missed
-   * - comparator_offset (uV sigma)
-     - offset
-     - none
-     - sample 8 of 16 did not converge
-     - ≤ 150
-     - not measured
 
 5. Open items
 -------------

@@ -38,7 +38,8 @@ Each figure below names the bench that made it. All come from the schematic (no 
 | tx_loss (dB) | txloss | 3.064 | 3.098 (fast_cold) | ≤ 4.5 | met |
 | linearity (dB) | linearity |  | -5.281 (slow_hot) | ≥ -3 | missed |
 | supply_current (mA) | search | 1.23 | 1.23 (tt) | ≤ 2 | met |
-| search_steps (steps) | search | 1 | 1 (tt) | ≥ 4 | missed |
+| search_fall (mV) | search | 52.93 | 39.96 (fast_cold) | ≥ 1 | met |
+| search_steps (steps) | search | 4 | 4 (tt) | ≥ 4 | met |
 | cancel_tt (dB) | tune | 59.47 | 59.47 (tt) | ≥ 40 | met |
 | cancel (dB) | tune | 59.47 | 55.5 (slow_hot) | ≥ 40 | met |
 | capbank_min (pF) | capbank | 1.719 | 1.719 (tt) | ≤ 1.8 | met |
@@ -49,14 +50,13 @@ Each figure below names the bench that made it. All come from the schematic (no 
 | rx_match (dB) | match | 13.49 | 12.07 (fast_cold) | ≥ 10 | met |
 | hold_cap (pF) | hold | 3.185 | 2.89 (fast_cold) | ≥ 2.5 | met |
 | comparator_noise (uV rms) | comparator | 53.46 | 62.25 (slow_hot) | ≤ 100 | met |
+| comparator_offset (uV sigma, 16 samples) | offset | 34.35 | 34.35 (tt) | ≤ 150 | met |
 | servo_stability (deg) | servo | 77.4 | 76.26 (fast_cold) | ≥ 45 | met |
 | logic_bench (failures) | logic | 0 | 0 (tt) | ≤ 0 | met |
 | logic_reset (outputs) | reset | 0 | 0 (tt) | ≤ 0 | met |
 | gain_stretch (dB) | gain | 6.136 | 6.066 (fast_cold) | ≥ 7 | missed (stretch) |
-| search_fall (mV) | search | none | none (tt, slow_cold, fast_cold); 67.6 at slow_hot | ≥ 1 | missed |
-| comparator_offset (uV sigma) | offset | none | sample 8 of 16 did not converge | ≤ 150 | not measured |
 
-The search rows miss because the logic drops AZ on the clock edge that raises the latch strobe, so the latch fires before the preamplifier has amplified (doc/failures.rst, entry 17). The rows of the calibration model, the logic flow and the drawn core have no bench yet. All of these are listed in `signoff/pending`.
+The linearity row misses at slow_hot at its first attempt (doc/failures.rst, entry 21, and signoff/pending), and gain_stretch is a stretch row not yet reached. The rows of the calibration model, the logic flow and the drawn core have no bench yet. All of these are listed in `signoff/pending`.
 
 ## 3. Use
 
@@ -91,4 +91,27 @@ The repository is laid out as listed below.
 
 ## 6. Run times
 
-`.ci/run` took 1934 s of wall time on 8 cores in a fresh clone with an empty HOME, most of it the four whole transients, which run side by side. A 100 ns slice of the whole transient (bench slice, typical, one thread, 25 ps steps) takes 24 s of CPU, so the four-step run of about 4.6 us takes near 20 minutes at each corner.
+`.ci/run` took 1333 s of wall time on 8 cores in a fresh clone with an empty HOME. Its `signoff run` took 6889 s of user and 62 s of system CPU, 115.8 core-minutes in all, against the 160 that the architecture allows the whole of CI. The four whole transients run side by side and take most of the wall time.
+
+The CPU time of each bench at typical, run alone and one at a time on one thread (`make cpu-times`, user plus system, children included), is listed below with its budget a corner. Linearity runs at slow_hot, the only corner of its row. The offset bench runs its 16 mismatch samples.
+
+| bench | corner | CPU (s) | budget (s) |
+|---|---|---|---|
+| capbank | tt | 2.4 | 15 |
+| null | tt | 12.2 | 15 |
+| match | tt | 2.0 | 15 |
+| tuning | tt | 9.0 | 15 |
+| servo | tt | 3.0 | 15 |
+| hold | tt | 17.0 | 15 |
+| comparator | tt | 4.8 | 15 |
+| offset | tt | 385.9 | 480 (16 x 30) |
+| tune | tt | 111.7 | 90 |
+| gain | tt | 61.7 | 90 |
+| txloss | tt | 71.8 | 90 |
+| linearity | slow_hot | 410.7 | 90 |
+| search | tt | 1066.9 | 600 |
+| logic | none | 2.5 | 60 |
+| reset | none | 2.2 | 30 |
+| slice | tt | 30.9 | none (design run) |
+
+The whole transient, tune, linearity and the hold bench are over their budgets on this machine, and the item stays open in `signoff/pending`. A 100 ns slice of the whole transient (bench slice, typical, one thread, 50 ps steps as the search bench) takes 28.3 s of CPU by the bench's own count. The same slice took 12.9 s on an earlier machine of the same kind, so these times change by a factor of two from one machine to another.

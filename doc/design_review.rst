@@ -204,7 +204,7 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
      - serious
      - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), which halved tune. Still open: on the machine of the README's run times the whole transient takes 1067 s at tt, tune 112 s, linearity 411 s and the hold bench 17 s, against 600, 90, 90 and 15 s. The DAC decoder (252 of 452 instances) is the next lever for the transient.
      - CPU time of each bench at typical in the README (make cpu-times); core-minutes of CI
-     - every bench timed at typical, one at a time; the whole of CI took 115.8 core-minutes; four benches over their budgets
+     - every bench timed at typical, one at a time; the whole of CI took 115.8 and 129.5 core-minutes in two runs; four benches over their budgets
    * - C3
      - Rejection falls 5.3 dB from -20 to -6 dBm at slow_hot.
      - serious

@@ -91,7 +91,7 @@ The repository is laid out as listed below.
 
 ## 6. Run times
 
-`.ci/run` took 1333 s of wall time on 8 cores in a fresh clone with an empty HOME. Its `signoff run` took 6889 s of user and 62 s of system CPU, 115.8 core-minutes in all, against the 160 that the architecture allows the whole of CI. The four whole transients run side by side and take most of the wall time.
+`.ci/run` took 1429 s of wall time on 8 cores in a fresh clone with an empty HOME, and ended green with SIGNOFF OPEN. Its `signoff run` took 7696 s of user and 74 s of system CPU, 129.5 core-minutes in all, against the 160 that the architecture allows the whole of CI. A run of the same benches just before it took 1333 s and 115.8 core-minutes. The four whole transients run side by side and take most of the wall time.
 
 The CPU time of each bench at typical, run alone and one at a time on one thread (`make cpu-times`, user plus system, children included), is listed below with its budget a corner. Linearity runs at slow_hot, the only corner of its row. The offset bench runs its 16 mismatch samples.
 

@@ -40,12 +40,12 @@ def timed_deck(text, step=None, stop=None):
         f'.include "{front.signoff_file("SIGNOFF_NETLIST")}"',
     ]
     if stop:
-        run = ["set num_threads=1", f"tran {step} {stop} 0 {step}", 'echo "run_done = 1"', ".endc", ".end"]
+        run = ["", "set num_threads=1", f"tran {step} {stop} 0 {step}", 'echo "run_done = 1"', ".endc", ".end"]
         control = "\n".join(run)
     else:
         control = TRAN.sub(lambda match: f"tran {step} {match.group(2)} 0 {step}", control)
         control = control.replace(".endc", 'echo "run_done = 1"\n.endc', 1)
-    return "\n".join([title, *lines, body, ".control" + ("\n" + control if stop else control)]) + "\n"
+    return "\n".join([title, *lines, body, ".control" + control]) + "\n"
 
 
 def cpu_seconds():

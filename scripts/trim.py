@@ -35,14 +35,10 @@ class Trim:
         text = self.session.command(["let rw = @r.xxf.rw[resistance]", 'echo "winding 0 $&rw"'])
         self.winding = front.read_rows(text, "winding", 1).get(0, [math.nan])[0]
         if not self.winding > 0:
-            self.fail(f"winding loss {self.winding!r} is not a positive resistance")
+            self.session.fail(f"winding loss {self.winding!r} is not a positive resistance")
 
         if holds:
             self.session.command(front.hold_control())
-
-    def fail(self, reason):
-        self.session.close()
-        raise front.SimulationError(f"{self.session.path}: {reason}")
 
     def tune_winding(self, carrier):
         # The loss is Q*w*L, so it scales with the carrier from the deck's value.
@@ -59,7 +55,7 @@ class Trim:
                            f"ac lin 1 {carrier:.0f} {carrier:.0f}", "let m = mag(v(R))", 'echo "point 0 $&m"', "destroy all"]
                 rows = front.read_rows(self.session.command(control), "point", 1)
                 if list(rows) != [0]:
-                    self.fail(f"trim point cap {cap} dac {dac} at {carrier:.0f} Hz gave no result")
+                    self.session.fail(f"trim point cap {cap} dac {dac} at {carrier:.0f} Hz gave no result")
                 found[(cap, dac)][carrier] = rejection_db(rows[0][0])
         return found
 

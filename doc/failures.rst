@@ -107,3 +107,8 @@ The tune bench took 181 s of CPU at tt against 90 s. Every trim point called ac,
 ----------------------------------------------------
 
 The linearity bench takes the codes of the AC trim search and measures the rejection in a 5 ps transient at -20 and at -6 dBm, with 24 ns to settle before an 8-cycle window. At slow_hot the rejection at 915 MHz falls from 69.6 to 64.4 dB, and at 866 MHz by 0.57 dB, so the row reads -5.28 dB against a limit of -3 dB (first attempt, schematic, signoff run). The fall means that an element of the balance network changes its admittance with the carrier's swing, most likely the bank's switches or the triode pair of the tuning resistor. Which one is not isolated yet. That window opens before the switch-node ties have settled for five time constants, so a settled window comes first, then a diagnostic run that holds each element in turn.
+
+22. First sample after reset keeps the hold's start (open)
+----------------------------------------------------------
+
+The hold floats while reset is held, so its voltage at START depends only on leakage (566.7 mV at tt with the 1 Tohm shunt of entry 19, 622.4 mV without). The detector output is 509.8 mV in both cases. The first sample shares the hold's charge with the detector's output capacitor, and the follower pulls both down with its 5 uA sink only. At the end of the sample the hold still reads 520.0 and 534.2 mV (two runs of the search deck to 1.3 us, tt, schematic). A stronger pull-down in the detector while SAMPLE is high, or a hold reset before the first sample, is the fix to weigh against the supply current and the hold's pedestal. It is not made yet (design review, finding R4, and signoff/pending).

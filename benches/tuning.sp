@@ -3,6 +3,8 @@
 * tuning.sp  ·  T-to-R conductance of furl_tuning for every furl_dac code
 * ------------------------------------------------------------------------------
 
+.include netlist/furl_dac.spice
+
 * Adjacent codes differ by about 1.5 mV at the gates, so the sweep is solved to
 * reltol 1e-5, which keeps each gate voltage within 10 uV.
 .option klu reltol=1e-5

@@ -85,16 +85,4 @@ XRT2 N2 R VSS rppd w=0.5u l=192u b=0
 XRT1 N1 R VSS rppd w=0.5u l=192u b=0
 XRT0 N0 R VSS rppd w=0.5u l=192u b=0
 
-* wire load estimate
-C_t  T VSS 40f   $ 150 um of Metal5 around the array
-C_r  R VSS 40f   $ 150 um of Metal5 along the switch row
-C_n7 N7 VSS 20f  $ bit-7 plate bus through the array
-C_n6 N6 VSS 12f
-C_n5 N5 VSS 8f
-C_n4 N4 VSS 6f
-C_n3 N3 VSS 4f
-C_n2 N2 VSS 3f
-C_n1 N1 VSS 2f
-C_n0 N0 VSS 2f
-
 .ends

@@ -5,7 +5,7 @@
 .subckt furl_tuning T R VG VSS
 
 * fixed shunt
-XRF   T   R   VSS rppd w=2u   l=4.063u b=0   $ 560 ohm at typical, 2 um wide for the carrier current
+XRF   T   R   VSS rppd w=2u   l=4.065u b=0   $ 560 ohm at typical, 2 um wide for the carrier current, length on the 5 nm grid
 
 * triode pair
 XM1   T   G1  MID VSS sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u   $ 2.43 mS pair at slow_hot below a 0.85 V gate
@@ -17,11 +17,5 @@ XRG2  VG  G2  VSS rppd w=0.5u l=98.19u b=0
 
 * winding DC tie
 XRT   R   VSS VSS rppd w=0.5u l=39.11u b=0   $ 20 kohm
-
-* wire load estimate
-C_t   T   VSS 6f    $ 40 um of Metal3 to the winding end
-C_r   R   VSS 6f    $ 40 um of Metal3 to the winding end
-C_tr  T   R   2f    $ side coupling of the two feeds
-C_vg  VG  VSS 3f    $ local gate feed
 
 .ends

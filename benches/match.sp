@@ -1,6 +1,7 @@
 * match.sp  ·  RX amplifier input match against 100 ohm at 915 MHz
 
-.include netlist/furl_canceller.spice
+.include netlist/furl_bias.spice
+.include netlist/furl_detector.spice
 .include benches/frontend.inc
 
 * supplies and reference
@@ -19,6 +20,7 @@ Xrx   IN RFOUT VDD IB_RX VDD VSS furl_rxamp
 Xdet  RFOUT DET IB_DET VDD VSS furl_detector
 Xmix  RFOUT furl_mixer
 C_rf  RFOUT VSS 30f
+C_out RFOUT VSS 25f   $ 100 um of Metal4 from the amplifier to the detector and RFOUT
 
 .control
 set num_threads=1

@@ -10,13 +10,13 @@
 
 XMB0  IB   IB   VSS  VSS sg13_lv_nmos w=4u  l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB1  PB   IB   VSS  VSS sg13_lv_nmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 5 uA
-XMP0  PB   PB   VDD  VDD sg13_lv_pmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP0  PB   PB   VDD  VDD sg13_lv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ W/L 8 keeps the string source saturated at slow_hot
 
 * current sources
-XMP1  TAIL PB   VDD  VDD sg13_lv_pmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 5 uA tail
-XMP2  A    PB   VDD  VDD sg13_lv_pmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 5 uA into the replica
-XMP3  B    PB   VDD  VDD sg13_lv_pmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 5 uA into the reference
-XMP4  VTOP PB   VDD  VDD sg13_lv_pmos w=4u  l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 10 uA, string plus stage 2
+XMP1  TAIL PB   VDD  VDD sg13_lv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 5 uA tail
+XMP2  A    PB   VDD  VDD sg13_lv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 5 uA into the replica
+XMP3  B    PB   VDD  VDD sg13_lv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 5 uA into the reference
+XMP4  VTOP PB   VDD  VDD sg13_lv_pmos w=8u  l=0.5u ng=2 as=2.72p ad=1.52p ps=10.72u pd=0.76u   $ 10 uA, string plus stage 2
 
 * ------------------------------------------------------------------------------
 * Replica and reference

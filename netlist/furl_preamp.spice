@@ -9,12 +9,12 @@
 * ------------------------------------------------------------------------------
 
 * bias diode, two 5 uA units
-XMB1  IB    IB    VSS   VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ long channel for matching
-XMB2  IB    IB    VSS   VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB1  IB    IB    VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ long channel for matching
+XMB2  IB    IB    VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PMOS reference, 10 uA
-XMR1  PB    IB    VSS   VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR2  PB    IB    VSS   VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR1  PB    IB    VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMR2  PB    IB    VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP1  PB    PB    VDD   VDD   sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ W/L 10 keeps the tails saturated at 0.15 V
 XMP2  PB    PB    VDD   VDD   sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
@@ -28,11 +28,6 @@ XRB3  VB3   VB2   VSS   rppd w=0.5u l=117u b=0   $ VB3 near 0.65 V, the latch in
 XRB2  VB2   VSS   VSS   rppd w=0.5u l=117u b=0   $ VB2 near 0.33 V, the stage-2 input level
 XCB3  VB3   VSS   cap_cmim w=20u l=20u
 XCB2  VB2   VSS   cap_cmim w=20u l=20u
-
-* cascode gate, 5 uA
-XMT4  VBC   PB    VDD   VDD   sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMC   VBC   VBC   VSS   VSS   sg13_lv_nmos w=1.5u l=2.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ one Vdsat above the cascode Vgs
-XCBC  VBC   VSS   cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * Input switches
@@ -53,10 +48,12 @@ XM1A  D1A   GP    T1    T1    sg13_lv_pmos w=30u l=0.3u ng=6 as=7.2p ad=5.7p ps=
 XM1B  D1B   INN   T1    T1    sg13_lv_pmos w=30u l=0.3u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 
 * load: rppd with an NMOS bleed that carries three quarters of the current
-XR1A  D1A   VSS   VSS   rppd w=0.5u l=147u b=0   $ 75 kohm, output level near 0.3 V
+* The bleed is three fingers of the bias unit's width. Narrow devices carry less in
+* weak inversion here, so a wider finger took 30 % more than its ratio and starved the rppd.
+XR1A  D1A   VSS   VSS   rppd w=0.5u l=147u b=0   $ 75 kohm, output level near 0.38 V
 XR1B  D1B   VSS   VSS   rppd w=0.5u l=147u b=0
-XN1A  D1A   IB    VSS   VSS   sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XN1B  D1B   IB    VSS   VSS   sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XN1A  D1A   IB    VSS   VSS   sg13_lv_nmos w=12u l=2u ng=3 as=2.88p ad=2.88p ps=9.44u pd=9.44u
+XN1B  D1B   IB    VSS   VSS   sg13_lv_nmos w=12u l=2u ng=3 as=2.88p ad=2.88p ps=9.44u pd=9.44u
 XC1D  D1A   D1B   cap_cmim w=6u l=6u   $ band limit, settles to 1 % in one cycle
 
 * offset storage
@@ -72,11 +69,11 @@ XS2B  X2B   AZ    VB2   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 XM2A  D2A   X2A   T2    T2    sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   $ small gate, little Miller load on the storage caps
 XM2B  D2B   X2B   T2    T2    sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* cascoded NMOS load, common mode set through the rppd pair
-XK2A  D2A   VBC   K2A   VSS   sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XK2B  D2B   VBC   K2B   VSS   sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XN2A  K2A   CM2   VSS   VSS   sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XN2B  K2B   CM2   VSS   VSS   sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* NMOS load, common mode set through the rppd pair
+* No cascode: the PMOS pair's own output resistance sets the gain with the rppd,
+* and a cascode left the loads short of saturation at 1.08 V.
+XN2A  D2A   CM2   VSS   VSS   sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XN2B  D2B   CM2   VSS   VSS   sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XR2A  D2A   CM2   VSS   rppd w=0.5u l=1000u b=0   $ 510 kohm sets the differential gain
 XR2B  D2B   CM2   VSS   rppd w=0.5u l=1000u b=0
 XC2D  D2A   D2B   cap_cmim w=4u l=4u

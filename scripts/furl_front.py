@@ -17,8 +17,8 @@ VEMF_6DBM = 0.448   # -6 dBm available from 100 ohm, peak
 HELD = {
     "xfurl.xdac": ("vtop", "vbot", "x", "y", "a", "b", "tail", "pb", "gr",
                    "n1", "n2", "n3", "n4", "n5", "n6", "n7", "xc"),
-    "xfurl.xpre": ("pb", "t1", "t2", "vb3", "vb2", "vbc", "gp", "d1a", "d1b",
-                   "x2a", "x2b", "d2a", "d2b", "k2a", "k2b", "cm2"),
+    "xfurl.xpre": ("pb", "t1", "t2", "vb3", "vb2", "gp", "d1a", "d1b",
+                   "x2a", "x2b", "d2a", "d2b", "cm2"),
     "xfurl.xlat": ("tail", "da", "db", "on", "op", "ns", "nr", "qb"),
 }
 ERROR_LINE = re.compile(r"\s*(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)")
@@ -85,9 +85,10 @@ def hold_control():
     return lines + ["destroy all"]
 
 
-def canceller(title, stimulus, control, cap=0, dac=128, fq=915e6, holds=False):
-    """A deck of the whole canceller in its front end, logic held idle."""
+def canceller(title, stimulus, control, cap=0, dac=128, fq=915e6, holds=False, logic=None):
+    """A deck of the whole canceller in its front end, logic held idle unless logic gives its sources."""
     vdd = supply()
+    logic = logic or ["Vsa SA 0 0", f"Vaz AZ 0 {vdd:g}", "Vst ST 0 0"]
     stdcell = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     lines = [
         title,
@@ -108,11 +109,9 @@ def canceller(title, stimulus, control, cap=0, dac=128, fq=915e6, holds=False):
         "Xmix RFOUT furl_mixer",
         *stimulus,
         "",
-        "* codes, logic idle with the preamplifier in auto-zero",
+        "* codes and logic",
         *code_sources(cap, dac, vdd),
-        "Vsa SA 0 0",
-        f"Vaz AZ 0 {vdd:g}",
-        "Vst ST 0 0",
+        *logic,
         "Xfurl T R RFOUT IREF C7 C6 C5 C4 C3 C2 C1 C0 D7 D6 D5 D4 D3 D2 D1 D0 SA AZ ST DOUT VDD VSS furl_canceller",
         "",
         *(["* operating point holds", *hold_elements(), ""] if holds else []),

@@ -81,7 +81,8 @@ let c_hold = imag(1 / v(HLDA)) / (2 * pi * 1e6) * 1e12
 echo "c_hold_pf = $&c_hold"
 
 * pedestal after the dummy, and droop over the next 2 us
-tran 1n 2.4u
+* The sample edge is a breakpoint of its PWL, so 4 ns steps only pace the droop.
+tran 1n 2.4u 0 4n
 meas tran tracked find v(HLDB) at=295n
 meas tran held find v(HLDB) at=350n
 meas tran late find v(HLDB) at=2350n

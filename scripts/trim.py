@@ -9,6 +9,8 @@ import sys
 import furl_front as front
 
 DECK_CARRIER = 915e6
+START_POINTS = ((96, 112), (160, 112), (96, 144))
+REACHES = (16, 4, 1)
 HOLD_CHECK_CODES = ((157, 136), (123, 144), (0, 0), (255, 255), (96, 200))
 
 
@@ -20,7 +22,7 @@ def rejection_db(vr, vemf=1.0):
 
 
 class Trim:
-    """AC rejection of (cap, dac) codes at the carriers, all in one ngspice session."""
+    """AC residual at R of (cap, dac) codes at the carriers, all in one ngspice session."""
 
     def __init__(self, name="trim", holds=True):
         self.vdd = front.supply()
@@ -47,16 +49,17 @@ class Trim:
             self.carrier = carrier
 
     def __call__(self, points, carriers):
+        """{point: {carrier: V(R)}} as complex phasors for a 1 V EMF."""
         found = {point: {} for point in points}
         for carrier in carriers:
             self.tune_winding(carrier)
             for cap, dac in points:
-                control = [*front.alter_codes(cap, dac, self.vdd),
-                           f"ac lin 1 {carrier:.0f} {carrier:.0f}", "let m = mag(v(R))", 'echo "point 0 $&m"', "destroy all"]
-                rows = front.read_rows(self.session.command(control), "point", 1)
+                control = [*front.alter_codes(cap, dac, self.vdd), f"ac lin 1 {carrier:.0f} {carrier:.0f}",
+                           "let re = real(v(R))", "let im = imag(v(R))", 'echo "point 0 $&re $&im"', "destroy all"]
+                rows = front.read_rows(self.session.command(control), "point", 2)
                 if list(rows) != [0]:
                     self.session.fail(f"trim point cap {cap} dac {dac} at {carrier:.0f} Hz gave no result")
-                found[(cap, dac)][carrier] = rejection_db(rows[0][0])
+                found[(cap, dac)][carrier] = complex(*rows[0])
         return found
 
     def __enter__(self):
@@ -66,41 +69,75 @@ class Trim:
         self.session.close()
 
 
-def around(centre, reach, step=1):
-    return [code for code in range(centre - reach, centre + reach + 1, step) if 0 <= code <= 255]
+def clamp(code):
+    return min(255, max(0, int(round(code))))
 
 
-def span(step):
-    return sorted(set(range(0, 256, step)) | {255})
+def beside(point, reach):
+    """The point and one step of reach along each code, turned back at the ends."""
+    cap, dac = point
+    return [point, (cap + reach if cap + reach <= 255 else cap - reach, dac),
+            (cap, dac + reach if dac + reach <= 255 else dac - reach)]
+
+
+def null_of(points, values):
+    """Codes where the plane through three (code, V(R)) points crosses zero.
+
+    V(R) = v0 + b*dcap + c*ddac, with b and c complex, so the one complex equation
+    gives both real code offsets. None when the three points give no plane.
+    """
+    (x0, y0), (x1, y1), (x2, y2) = points
+    v0, v1, v2 = values
+    det = (x1 - x0) * (y2 - y0) - (x2 - x0) * (y1 - y0)
+    if det == 0:
+        return None
+    b = ((v1 - v0) * (y2 - y0) - (v2 - v0) * (y1 - y0)) / det
+    c = ((v2 - v0) * (x1 - x0) - (v1 - v0) * (x2 - x0)) / det
+    # b*dx + c*dy = -v0, in real and imaginary parts
+    grid = b.real * c.imag - c.real * b.imag
+    if grid == 0:
+        return None
+    dx = (-v0.real * c.imag + c.real * v0.imag) / grid
+    dy = (-b.real * v0.imag + v0.real * b.imag) / grid
+    return clamp(x0 + dx), clamp(y0 + dy)
 
 
 def search(evaluate, carriers):
-    """Best (cap, dac, rejection) for each carrier: cap, then DAC, each coarse to fine, then both once more.
+    """Best (cap, dac, rejection) for each carrier.
 
-    Each code is searched on a grid of 16, then 4, then 1 around the best so far, and a
-    point is simulated only at the carriers that ask for it. The null is single in each code.
+    V(R) is close to a plane over the two codes, so three points predict the null. The
+    prediction is remade from three points around it at steps of 16, 4 and 1, and the
+    search then walks from the least point to its least neighbour until none is lower.
     """
-    best = {carrier: (0, 128, -math.inf) for carrier in carriers}
-    seen = {carrier: {} for carrier in carriers}
+    best = {}
+    for carrier in carriers:
+        seen = {}
 
-    def step(candidates):
-        for carrier, points in candidates.items():
-            wanted = sorted(set(points) - set(seen[carrier]))
+        def measure(points):
+            wanted = [point for point in dict.fromkeys(points) if point not in seen]
             if wanted:
                 for point, values in evaluate(wanted, (carrier,)).items():
-                    seen[carrier][point] = values[carrier]
-            for point in points:
-                if seen[carrier][point] > best[carrier][2]:
-                    best[carrier] = (*point, seen[carrier][point])
+                    seen[point] = values[carrier]
+            return [seen[point] for point in points]
 
-    step({carrier: [(cap, 128) for cap in span(16)] for carrier in carriers})
-    for reach, grain in ((12, 4), (3, 1)):
-        step({carrier: [(cap, best[carrier][1]) for cap in around(best[carrier][0], reach, grain)] for carrier in carriers})
-    step({carrier: [(best[carrier][0], dac) for dac in span(16)] for carrier in carriers})
-    for reach, grain in ((12, 4), (3, 1)):
-        step({carrier: [(best[carrier][0], dac) for dac in around(best[carrier][1], reach, grain)] for carrier in carriers})
-    step({carrier: [(cap, best[carrier][1]) for cap in around(best[carrier][0], 2)] for carrier in carriers})
-    step({carrier: [(best[carrier][0], dac) for dac in around(best[carrier][1], 2)] for carrier in carriers})
+        def least():
+            return min(seen, key=lambda point: abs(seen[point]))
+
+        guess = null_of(START_POINTS, measure(START_POINTS)) or least()
+        for reach in REACHES:
+            points = beside(guess, reach)
+            guess = null_of(points, measure(points)) or least()
+        measure([guess])
+
+        centre = least()
+        while True:
+            around = [(clamp(centre[0] + i), clamp(centre[1] + j)) for i in (-1, 0, 1) for j in (-1, 0, 1)]
+            measure(around)
+            lowest = min(around, key=lambda point: abs(seen[point]))
+            if lowest == centre:
+                break
+            centre = lowest
+        best[carrier] = (*centre, rejection_db(abs(seen[centre])))
     return best
 
 
@@ -121,8 +158,10 @@ def trimmed(carrier):
 def check_holds():
     """Rejection at a few codes with and without the operating point holds."""
     with Trim("trim_held") as held, Trim("trim_free", holds=False) as free:
-        with_holds = held(HOLD_CHECK_CODES, front.CARRIERS)
-        without = free(HOLD_CHECK_CODES, front.CARRIERS)
+        with_holds = {point: {carrier: rejection_db(abs(vr)) for carrier, vr in values.items()}
+                      for point, values in held(HOLD_CHECK_CODES, front.CARRIERS).items()}
+        without = {point: {carrier: rejection_db(abs(vr)) for carrier, vr in values.items()}
+                   for point, values in free(HOLD_CHECK_CODES, front.CARRIERS).items()}
     worst = 0.0
     for point in HOLD_CHECK_CODES:
         for carrier in front.CARRIERS:

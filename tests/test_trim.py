@@ -11,34 +11,60 @@ import trim
 import txloss
 
 
-def bowl(centres):
-    """An AC rejection surface with a null at centres[carrier], 60 dB deep."""
+def plane(centres, bend=0.0):
+    """V(R) near a plane over the codes with a null at centres[carrier], 60 dB deep.
+
+    bend adds a square term in the cap code, as the bank's binary steps do.
+    """
     calls = []
 
     def evaluate(points, carriers):
         calls.append(len(points))
-        return {point: {carrier: 60 - 0.3 * (point[0] - centres[carrier][0]) ** 2
-                        - 0.02 * (point[1] - centres[carrier][1]) ** 2 for carrier in carriers}
-                for point in points}
+        found = {}
+        for point in points:
+            found[point] = {}
+            for carrier in carriers:
+                dx, dy = point[0] - centres[carrier][0], point[1] - centres[carrier][1]
+                line = 1e-3 * (dx * (1 + 0.3j) + 0.1 * dy * (0.2 - 1j) + bend * dx * dx)
+                # a 0.5 mV floor in quadrature sets the 60 dB depth
+                found[point][carrier] = line / abs(line) * math.hypot(abs(line), 0.5e-3) if line else 0.5e-3
+        return found
 
     return evaluate, calls
 
 
 def test_search_finds_each_carrier_null():
     centres = {866e6: (171, 97), 915e6: (118, 140)}
-    evaluate, calls = bowl(centres)
+    evaluate, calls = plane(centres)
     best = trim.search(evaluate, tuple(centres))
-    assert best[866e6] == (171, 97, 60)
-    assert best[915e6] == (118, 140, 60)
-    assert sum(calls) < 300
+    assert best[866e6] == (171, 97, pytest.approx(60))
+    assert best[915e6] == (118, 140, pytest.approx(60))
+    assert sum(calls) < 80
+
+
+def test_search_follows_a_bent_surface():
+    centres = {915e6: (150, 60)}
+    evaluate, _ = plane(centres, bend=0.004)
+    assert trim.search(evaluate, tuple(centres))[915e6][:2] == (150, 60)
 
 
 def test_search_near_the_clamps():
     centres = {866e6: (254, 3), 915e6: (1, 252)}
-    evaluate, _ = bowl(centres)
+    evaluate, _ = plane(centres)
     best = trim.search(evaluate, tuple(centres))
     assert best[866e6][:2] == (254, 3)
     assert best[915e6][:2] == (1, 252)
+
+
+def test_null_of_a_plane():
+    points = ((10, 20), (30, 20), (10, 60))
+    values = [complex(1, 2) * (x - 17) + complex(0.5, -1) * (y - 41) for x, y in points]
+    assert trim.null_of(points, values) == (17, 41)
+
+
+def test_null_of_a_line_is_none():
+    points = ((10, 20), (30, 20), (50, 20))
+    assert trim.null_of(points, [1, 2, 3]) is None
 
 
 def test_rejection_of_a_known_amplitude():

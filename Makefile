@@ -6,8 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/furl.toml
 COSIM   := build/cosim/furl_search.vvp
 CORNERS := tt slow_hot slow_cold fast_cold
+CROSSINGS := signoff/crossings/furl_crossings.toml
 
-.PHONY: all cosim search signoff test slice search-step cpu-times operating-points detector-curve clean
+.PHONY: all cosim search signoff test slice search-step cpu-times operating-points crossings settling detector-curve clean
 
 all: cosim
 
@@ -59,6 +60,22 @@ operating-points:
 	  signoff sim $(CONFIG) operating --corner $$corner --out build/operating_$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) scripts/operating_report.py
+
+# each block's shortest bench at the crossings; a missed row is reported, a crash stops
+crossings:
+	for case in fast_hot_low slow_bcs fast_wcs; do \
+	  for bench in capbank null tuning servo match hold comparator; do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$case --out build/crossings/$$bench-$$case -j 1 >/dev/null; \
+	    test -s build/crossings/$$bench-$$case/spec/values.csv || exit 1; \
+	  done; \
+	done
+	$(PYTHON) scripts/crossings_report.py
+
+# preamplifier settling at the strobe, at the four corners
+settling:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) settling --corner $$corner --out build/settling_$$corner -j 1 || exit 1; \
+	done
 
 detector-curve:
 	signoff sim $(CONFIG) detector_curve --corner tt --out build/detector_curve -j 1

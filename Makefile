@@ -5,12 +5,14 @@
 PYTHON  ?= python3
 CONFIG  := signoff/furl.toml
 COSIM   := build/cosim/furl_search.vvp
+DRAWN   := furl_capbank furl_tuning furl_rxamp
+GDS     := $(DRAWN:%=build/gds/%.gds)
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := signoff/crossings/furl_crossings.toml
 
-.PHONY: all cosim search signoff test slice search-step cpu-times operating-points crossings settling detector-curve clean
+.PHONY: all cosim layout layout-plots search signoff test slice search-step cpu-times operating-points crossings settling detector-curve clean
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------------------
 # Builds
@@ -21,6 +23,17 @@ cosim: $(COSIM)
 $(COSIM): rtl/furl_search.sv rtl/furl_search_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh $@
 
+# drawn core, by the kit's PCells in KLayout's Python
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) $<
+
+# small PNG views of the drawn blocks for the datasheet, from the GDS
+layout-plots: $(GDS)
+	$(PYTHON_EXE) scripts/layout_plot.py
+
 # ------------------------------------------------------------------------------
 # Main job and sign-off
 # ------------------------------------------------------------------------------
@@ -28,7 +41,7 @@ $(COSIM): rtl/furl_search.sv rtl/furl_search_cosim.sv scripts/build_cosim.sh
 search: $(COSIM)
 	signoff sim $(CONFIG) search --corner tt --out build/search -j 1
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(GDS)
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------

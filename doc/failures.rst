@@ -112,3 +112,18 @@ The linearity bench takes the codes of the AC trim search and measures the rejec
 ----------------------------------------------------------
 
 The hold floats while reset is held, so its voltage at START depends only on leakage (566.7 mV at tt with the 1 Tohm shunt of entry 19, 622.4 mV without). The detector output is 509.8 mV in both cases. The first sample shares the hold's charge with the detector's output capacitor, and the follower pulls both down with its 5 uA sink only. At the end of the sample the hold still reads 520.0 and 534.2 mV (two runs of the search deck to 1.3 us, tt, schematic). A stronger pull-down in the detector while SAMPLE is high, or a hold reset before the first sample, is the fix to weigh against the supply current and the hold's pedestal. It is not made yet (design review, finding R4, and signoff/pending).
+
+23. Preamplifier and DAC sources short of saturation
+----------------------------------------------------
+
+The operating-point table of the first circuit showed the preamplifier's stage-1 tail and loads in triode (down to -146 mV of margin at slow_hot) and its stage-2 loads and the DAC's string source at or below zero. Part of it was the bench. It solved one operating point with the hold never sampled, so both preamplifier gates sat on a floating 0.65 V and the stage-1 tail collapsed. The operating bench now runs one slot of the logic as a transient and reads every device in auto-zero and in amplify, with the hold on the detector as a decision leaves it. Three faults of the circuit remained. The stage-1 bleeds, 6 um wide against a 2 um bias unit, carried 30 % more than their ratio in weak inversion at slow_cold (an 11 um device next to a 4 um one carries 4.07 times its current at the same gate voltage), which left the load rppd 2.2 uA and the stage-1 output at 0.18 V. The bleeds are now three fingers of the bias unit's width. The stage-2 cascode could not fit under the common mode that the NMOS loads set, so it was removed. The PMOS pair's output resistance and the rppd set the gain as before, and the comparator noise rose from 53 to 61 uV rms at tt (row limit 100). The DAC's PMOS sources run at a quarter of their old current density (W/L 8), which lifts the string source from -6 to +63 mV of margin at slow_hot. Every preamplifier and DAC device now keeps 50 mV or more at all four corners in both phases (doc/operating_points.rst).
+
+24. Trim search spent a second on each code
+-------------------------------------------
+
+After entry 20 the tune bench still took 112 s at tt, with 126 AC points at about 0.9 s each, nearly all of it the operating point's gmin stepping. Node damping and fewer gmin steps were tried and saved nothing over codes far apart. The search now reads V(R) as a complex phasor. V(R) is close to a plane over the two codes, so three points predict the null, and the prediction is remade from three points around it at steps of 16, 4 and 1 before a walk to the least neighbour. Tune takes 35 AC points and 43 s at tt, with the same codes and rejection as before at tt, slow_hot and slow_cold (schematic).
+
+25. A coarser step does not shorten the whole transient
+-------------------------------------------------------
+
+The whole transient at tt was run at a 100 ps maximum step beside the 50 ps bench and the 25 ps check. The fall was 53.0 mV against 52.9 and 51.6 mV, and the CPU time 1031 s, the same as at 50 ps, because truncation error holds the step near 48 ps whatever the maximum (a 200 ns slice took 4145 time points and 3.2 Newton iterations each). The step is therefore no lever for the transient's budget.

@@ -132,3 +132,9 @@ def test_null_of_a_garbled_sweep_fails():
     ratio[10] = np.nan
     with pytest.raises(rejection.WaveformError):
         null_centre.null_centre(frequency, ratio)
+
+
+def test_settle_follows_the_slowest_off_bit():
+    assert linearity.settle_ns(101) == 960      # bit 7 off
+    assert linearity.settle_ns(131) == 480      # bit 6 the highest off
+    assert linearity.settle_ns(255) == linearity.LEAST_SETTLE_NS

@@ -5,11 +5,14 @@
 PYTHON  ?= python3
 CONFIG  := signoff/furl.toml
 COSIM   := build/cosim/furl_search.vvp
+DRAWN   := furl_capbank furl_tuning furl_rxamp
+GDS     := $(DRAWN:%=build/gds/%.gds)
 CORNERS := tt slow_hot slow_cold fast_cold
+CROSSINGS := signoff/crossings/furl_crossings.toml
 
-.PHONY: all cosim search signoff test slice search-step cpu-times operating-points detector-curve clean
+.PHONY: all cosim layout layout-plots search signoff test slice search-step cpu-times operating-points crossings settling detector-curve clean
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------------------
 # Builds
@@ -20,6 +23,17 @@ cosim: $(COSIM)
 $(COSIM): rtl/furl_search.sv rtl/furl_search_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh $@
 
+# drawn core, by the kit's PCells in KLayout's Python
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) $<
+
+# small PNG views of the drawn blocks for the datasheet, from the GDS
+layout-plots: $(GDS)
+	$(PYTHON_EXE) scripts/layout_plot.py
+
 # ------------------------------------------------------------------------------
 # Main job and sign-off
 # ------------------------------------------------------------------------------
@@ -27,7 +41,7 @@ $(COSIM): rtl/furl_search.sv rtl/furl_search_cosim.sv scripts/build_cosim.sh
 search: $(COSIM)
 	signoff sim $(CONFIG) search --corner tt --out build/search -j 1
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(GDS)
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -59,6 +73,22 @@ operating-points:
 	  signoff sim $(CONFIG) operating --corner $$corner --out build/operating_$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) scripts/operating_report.py
+
+# each block's shortest bench at the crossings; a missed row is reported, a crash stops
+crossings:
+	for case in fast_hot_low slow_bcs fast_wcs; do \
+	  for bench in capbank null tuning servo match hold comparator; do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$case --out build/crossings/$$bench-$$case -j 1 >/dev/null; \
+	    test -s build/crossings/$$bench-$$case/spec/values.csv || exit 1; \
+	  done; \
+	done
+	$(PYTHON) scripts/crossings_report.py
+
+# preamplifier settling at the strobe, at the four corners
+settling:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) settling --corner $$corner --out build/settling_$$corner -j 1 || exit 1; \
+	done
 
 detector-curve:
 	signoff sim $(CONFIG) detector_curve --corner tt --out build/detector_curve -j 1

@@ -27,6 +27,8 @@ furl-null residual comparator offset after auto-zero, by bisection
 vdd   VDD  0  {vdd}
 ibd   VDD  IBD  10u
 ibp   VDD  IBP  10u
+rbd   VDD  IBD  10meg   $ output resistance of the furl_bias mirror
+rbp   VDD  IBP  10meg
 
 * wire load estimate
 cibd  IBD  0    50f   $ 200 um of bias line from furl_bias

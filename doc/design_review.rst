@@ -89,7 +89,7 @@ The findings of the review and the second reading are listed below.
      - minor
      - Bank designed for 1.70 and 4.90 pF.
      - capbank rows on the extracted bank
-     - schematic in CI; extracted: not built yet
+     - extracted in CI (capbank_min 1.786 pF in signoff/furl_capbank.toml)
    * - N1
      - The linearity figure was read as never able to fail.
      - not taken
@@ -105,9 +105,9 @@ The findings of the review and the second reading are listed below.
    * - R2
      - The rejection and gain rows must hold on the extracted core, but no configuration simulates it.
      - serious
-     - A configuration of kind analog for the drawn core, with the rejection and gain benches on its extracted netlist.
-     - signoff/pending until the core is drawn
-     - not built yet
+     - The cap bank, the tuning resistor and the RX amplifier are drawn, each with its own configuration of kind analog, and the main configuration simulates all three extracted.
+     - gain and cancel rows in the main configuration; rejection rows when the model is built
+     - gain and cancel: extracted in CI; rejection: not built yet
    * - R3
      - START held high past DONE clears the codes again if START is a level.
      - serious
@@ -116,19 +116,15 @@ The findings of the review and the second reading are listed below.
      - run in CI
    * - R4
      - The first sample after reset keeps 10 to 24 mV of the hold's start, because the detector follower pulls its output and the hold down with its 5 uA sink only. A later sample in which the detector falls should keep part of the step in the same way (not run yet).
-     - moderate
-     - Not fixed yet. A stronger pull-down in the detector while SAMPLE is high, or a hold reset before the first sample, is to be weighed against the supply current and the hold's pedestal.
-     - two runs of the search deck to 1.3 us from two start states of the hold (section 4)
-     - schematic, tt, run outside CI
+     - minor
+     - Not changed. The error only makes the first compare of the coarse cap phase (cap 16 against cap 0) read a larger fall, and that compare falls at every corner, because the trimmed cap codes lie between 101 and 190 (tune bench). A hold that starts low, as after power-up or a finished calibration, is charged by the follower's source side within the sample. The search_fall figure includes the error at every corner.
+     - two runs of the search deck to 1.3 us from two start states of the hold (section 4); trimmed codes of the tune bench at four corners
+     - schematic, tt, run outside CI; later samples not measured
 
 2. Operating points (D1)
 ------------------------
 
-The operating bench was run once at each corner on the schematic, outside CI, with `make operating-points`. The whole canceller sits at cap code 100 and DAC code 128 with the preamplifier in auto-zero. The table of every active device is in doc/operating_points.rst. The RX amplifier's own devices keep a positive margin at every corner (the common-gate device, the sink and the bleed), which closes the headroom case of D1. The devices below sit at or below zero margin at one or more corners, and are left open in signoff/pending.
-
-- Preamplifier, held in auto-zero for this run: the stage-1 loads n1a and n1b (down to -146 mV), the stage-1 tail mt1 (-121 mV) and the stage-2 loads n2a, n2b, k2a and k2b (-8 to -16 mV).
-- RX amplifier: the PMOS source of the gate-bias replica, mp1 (-62 mV at slow_hot, -21 mV at slow_cold).
-- DAC: the string source mp4 (-6 mV at slow_hot).
+The operating bench was run once at each corner, outside CI, with `make operating-points`, on the whole canceller with the three drawn blocks extracted. It runs one slot of the logic at cap code 100 and DAC code 128, and reads every device at the end of auto-zero and at the end of the amplify cycle. The table of every active device is in doc/operating_points.rst. Every device meant to be saturated keeps 50 mV or more of Vds margin at all four corners in both phases, which closes D1's headroom case and finding C4. The first circuit's table had the preamplifier's stage-1 loads and tail, its stage-2 loads, the RX gate-bias replica source and the DAC string source at or below zero. The repairs are in doc/failures.rst, entries 23 and 26.
 
 3. Detector curve (D8)
 ----------------------
@@ -181,7 +177,7 @@ The shunt lowered the fall at tt from 60.3 to 52.9 mV. Two runs to 1.3 us with a
 5. Review of the first circuit
 ------------------------------
 
-The findings of the review of the first circuit are listed below. C6, C8, C9 and C12 belong to the calibration model and the logic bench around it, which are not built yet.
+The findings of the review of the first circuit are listed below. C6, C8, C9 and C12 belong to the calibration model and the logic bench around it, which are not built yet, so their runs have not been made.
 
 .. list-table::
    :header-rows: 1
@@ -198,25 +194,25 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
      - serious
      - AZ in cycles 1 to 3 of a slot, cycle 4 to amplify, STROBE in cycle 5 (doc/failures.rst, entry 17).
      - search_fall and search_steps at four corners; logic bench assertion on the phase order; offset bench with the same phase timing
-     - search at four corners and logic bench: schematic, run; the comparator's settling transient for 100 uV and 1 mV of either sign: not run yet
+     - search at four corners and logic bench: run in CI; settling bench (make settling) at four corners, schematic: for 100 uV at the preamplifier the output at the strobe is within 0.2 to 1.9 uV of its settled value, against 51 to 70 uV rms of comparator noise; for 1 mV within 3.8 to 19 uV (1.8 % of the input at slow_hot), part of it the gain's change with the input
    * - C2
      - The whole transient took 18 to 37 minutes of CPU a corner, and CI would pass 120 minutes on a 2-core machine.
      - serious
-     - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), which halved tune. Still open: on the machine of the README's run times the whole transient takes 1067 s at tt, tune 112 s, linearity 411 s and the hold bench 17 s, against 600, 90, 90 and 15 s. The DAC decoder (252 of 452 instances) is the next lever for the transient.
+     - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), and predict the null from three points of the complex residual (entry 24), which brought tune from 112 to 43 s at tt. The hold bench runs its droop on 4 ns steps (10 s). Still open: the whole transient (step held near 48 ps by truncation error, entry 25) and the linearity bench, whose windows now start from settled runs (C10).
      - CPU time of each bench at typical in the README (make cpu-times); core-minutes of CI
      - every bench timed at typical, one at a time; the whole of CI took 115.8 and 129.5 core-minutes in two runs; four benches over their budgets
    * - C3
      - Rejection falls 5.3 dB from -20 to -6 dBm at slow_hot.
      - serious
-     - Not fixed yet. The settled window (C10) comes first, then the amplitude-dependent element.
+     - With the DAC's sources saturated (C4) and the windows settled (C10), the row reads -0.71 dB at slow_hot (doc/failures.rst, entry 21).
      - linearity row at slow_hot
-     - run in CI, missed (attempt 1 of 3)
+     - run in CI, met (second attempt)
    * - C4
      - Preamplifier loads and tail, the RX gate-bias replica source and the DAC string source below 50 mV of margin.
      - moderate
-     - Not fixed yet.
+     - The operating bench runs one slot of the logic. The stage-1 bleeds are fingers of the bias unit, the stage-2 cascode is removed, the DAC's PMOS sources run at a quarter of their current density, and the RX replica source has its own low-overdrive reference (doc/failures.rst, entries 23 and 26).
      - operating-point table at four corners, both preamplifier phases
-     - table of the first circuit only (section 2)
+     - run outside CI on the extracted core: every saturated device keeps 50 mV or more
    * - C5
      - One offset sample stopped with 'timestep too small', so the offset row had no sigma.
      - moderate
@@ -234,7 +230,7 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
      - minor
      - The pair devices are interdigitated about a common centre; the replica rests on the servo's margin.
      - tuning rows on the extracted tuning resistor
-     - not built yet
+     - run in CI, signoff/furl_tuning.toml and the main configuration
    * - C8
      - The model-moving fault cannot be caught by agreement or cal_cycles.
      - serious
@@ -250,9 +246,9 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
    * - C10
      - Rejection and linearity windows close before the switch-node ties settle.
      - serious
-     - Not fixed yet.
-     - linearity and rejection rows
-     - not run yet
+     - The linearity bench runs the carrier for five time constants of the slowest off tie at a 100 ps step, then starts its 5 ps window from the slow nodes' settled DC. The rejection rows will use the same windows.
+     - linearity and rejection rows; one long 5 ps run as the check
+     - linearity run in CI; rejection not built yet; the long run is in doc/failures.rst, entry 21
    * - C11
      - Rows were held at more corners than the lock names.
      - minor

@@ -103,15 +103,19 @@ At slow_cold the search bench took 828 s of CPU against about 650 s at the other
 
 The tune bench took 181 s of CPU at tt against 90 s. Every trim point called ac, which solved the canceller's operating point from cold through about 335 Newton iterations of gmin stepping, and every search step started a new ngspice that parsed the deck again. The trim search now keeps one ngspice session in pipe mode for both carriers, altering the winding loss between them. After the first operating point, the code-independent nodes of the DAC servo, the preamplifier and the latch are held at their own voltages through 1 milliohm, as the tuning bench holds the servo. None of them carries signal that reaches R, and the bench trim_holds shows the rejection at five codes and both carriers moving by 0.00006 dB at slow_hot with the holds. Tune then took 39 to 74 s over the corners on an earlier machine, with the same codes and figures, and takes 112 s at tt on the machine of the README's run times, still over its budget there.
 
-21. Rejection falls with TX level at slow_hot (open)
-----------------------------------------------------
+21. Rejection fell with TX level at slow_hot
+--------------------------------------------
 
-The linearity bench takes the codes of the AC trim search and measures the rejection in a 5 ps transient at -20 and at -6 dBm, with 24 ns to settle before an 8-cycle window. At slow_hot the rejection at 915 MHz falls from 69.6 to 64.4 dB, and at 866 MHz by 0.57 dB, so the row reads -5.28 dB against a limit of -3 dB (first attempt, schematic, signoff run). The fall means that an element of the balance network changes its admittance with the carrier's swing, most likely the bank's switches or the triode pair of the tuning resistor. Which one is not isolated yet. That window opens before the switch-node ties have settled for five time constants, so a settled window comes first, then a diagnostic run that holds each element in turn.
+The linearity bench took the codes of the AC trim search and measured the rejection in a 5 ps transient at -20 and at -6 dBm, with 24 ns to settle before an 8-cycle window. At slow_hot the rejection at 915 MHz fell from 69.6 to 64.4 dB, and at 866 MHz by 0.57 dB, so the row read -5.28 dB against a limit of -3 dB (first attempt, schematic, signoff run). That window opened before the switch-node ties had settled.
 
-22. First sample after reset keeps the hold's start (open)
-----------------------------------------------------------
+The bench now runs the carrier for five time constants of the slowest off tie (960 ns with bit 7 off) at a 100 ps step, and starts each 5 ps window from the settled DC of the bank's switch nodes and the common-gate bias. It was checked once against one run of 1 us at 5 ps (slow_hot, 915 MHz, -6 dBm, codes 101 and 162, schematic, 2160 s of CPU): 77.44 dB against 77.11 dB from the settled window and 76.80 dB from the old unsettled one. A 250 ps settling step with a looser truncation tolerance moved bit 7's node by 1.4 mV against 4.8 mV, so it was not taken.
 
-The hold floats while reset is held, so its voltage at START depends only on leakage (566.7 mV at tt with the 1 Tohm shunt of entry 19, 622.4 mV without). The detector output is 509.8 mV in both cases. The first sample shares the hold's charge with the detector's output capacitor, and the follower pulls both down with its 5 uA sink only. At the end of the sample the hold still reads 520.0 and 534.2 mV (two runs of the search deck to 1.3 us, tt, schematic). A stronger pull-down in the detector while SAMPLE is high, or a hold reset before the first sample, is the fix to weigh against the supply current and the hold's pedestal. It is not made yet (design review, finding R4, and signoff/pending).
+With the repairs of entry 23 in place the row reads -0.71 dB at slow_hot (second attempt, met): 56.18 to 55.48 dB at 866 MHz and 74.84 to 77.11 dB at 915 MHz (schematic). The old window on the present circuit gives 74.86 and 76.80 dB at 915 MHz, so most of the change came from the circuit, not the window. The only change between the two circuits on the balance side is the DAC, whose string source had -6 mV of margin at slow_hot, so the servo most likely let the tuning gates' DC follow the carrier. That cause is inferred and was not isolated by a run. The bench now takes about 900 s of CPU at slow_hot against a budget of 90 s (signoff/pending, ci-time).
+
+22. First sample after reset keeps the hold's start
+---------------------------------------------------
+
+The hold floats while reset is held, so its voltage at START depends only on leakage (566.7 mV at tt with the 1 Tohm shunt of entry 19, 622.4 mV without). The detector output is 509.8 mV in both cases. The first sample shares the hold's charge with the detector's output capacitor, and the follower pulls both down with its 5 uA sink only. At the end of the sample the hold still reads 520.0 and 534.2 mV (two runs of the search deck to 1.3 us, tt, schematic). The error makes the first compare of the coarse cap phase read a larger fall, and that compare falls at every corner because the trimmed cap codes lie between 101 and 190, so the design is left as it is (design review, finding R4). Later samples in which the detector falls were not measured.
 
 23. Preamplifier and DAC sources short of saturation
 ----------------------------------------------------
@@ -127,3 +131,20 @@ After entry 20 the tune bench still took 112 s at tt, with 126 AC points at abou
 -------------------------------------------------------
 
 The whole transient at tt was run at a 100 ps maximum step beside the 50 ps bench and the 25 ps check. The fall was 53.0 mV against 52.9 and 51.6 mV, and the CPU time 1031 s, the same as at 50 ps, because truncation error holds the step near 48 ps whatever the maximum (a 200 ns slice took 4145 time points and 3.2 Newton iterations each). The step is therefore no lever for the transient's budget.
+
+26. RX replica source and the stretch gain
+------------------------------------------
+
+The gate-bias replica's PMOS source shared its mirror gate with the bleed, whose overdrive left it 0.11 V under the gate bias at 1.08 V (-62 mV of margin at slow_hot). It now has its own low-overdrive reference (XMB2 into the diode XMP2, both 8 by 4 um over 0.5 um), the common-gate device is 64 um wide to lower its Vgs, and the replica's rppd is shorter, so the sink's drain stays near 0.25 V at slow_hot. The enable switch is 16 um wide, so it stays a switch at slow_cold. Every RX device keeps 61 mV or more at all four corners.
+
+The stretch row asks for 7 dB of gain. The load was raised to 1.5 kohm with the bleed at 62 fingers, so the drain stays at 0.640 V at slow_hot with 202 mV of margin on the common-gate device, and BP and BN got 2 pF of decoupling each, because the bleed's and the sink's Cgd moved their own gates. The coupling capacitor is now two MIMs of 7.5 pF, because the kit allows one MIM at most 75 um square, so the old 9.8 pF in one piece could not have been drawn. On the schematic the gain is 7.23 to 7.58 dB over the corners, with tx_loss 3.06 to 3.08 dB. On the extracted amplifier about 0.45 dB is lost to about 35 fF on the source and 37 fF on the drain, and the drawn bank puts 1.6 pF more on R (entry 27), so the stretch row is not reached on the extracted core (README, results).
+
+27. Cap bank ratio and R loading after extraction
+-------------------------------------------------
+
+The drawn bank passes capbank_min with 1.786 pF against 1.8 pF at tt. The kit's nmos PCell puts about 0.37 fF of N-to-R coupling on each switch finger through its own source and drain strips, and the unit wiring adds about 0.09 fF, so the large bits lose ratio (bit 7 steps 0.912 times bit 0's step per unit, against 0.963 on the schematic), and the worst step is -1.28 LSB at 191 to 192, which is not monotonic. Three wirings were measured. Shields that keep c_min under 1.8 pF also put about 2 pF more on R at full code, and each pF of switch-node capacitance to VSS lowers c_min by only about 0.04 pF. The one drawn (one shielded slot a bit) has 2.29 pF on R at code 255 against 0.69 pF on the schematic. The trim search steps over it, because it compares the rejection of neighbouring codes. Its effect on the calibration is for the model to show. A lighter bank needs a smaller fixed part or less switch coupling, which is left for a later revision.
+
+28. Tuning shunt off the drawing grid
+-------------------------------------
+
+The fixed rppd of the tuning resistor was 4.063 um long, and the PCell draws its body to that length, so one end was 3 nm off the 5 nm grid and DRC reported eight off-grid groups. The length is now 4.065 um, 0.28 ohm more on 560 ohm, which moves the largest conductance step from 0.61201 to 0.61217 % at tt.

@@ -1,11 +1,11 @@
 Operating points
 ================
 
-This file is written by scripts/operating_report.py from the operating bench (schematic, whole canceller
-at cap code 100 and DAC code 128, TX at rest), run once at each corner with 'make operating-points'. Do
-not edit it by hand. The bench runs one slot of the logic as a transient: the hold tracks the detector
-for two cycles and then holds, the preamplifier auto-zeroes for three cycles and amplifies for one. Each
-device is read 10 ns before AZ falls (AZ) and 10 ns before the strobe would rise (amp).
+This file is written by scripts/operating_report.py from the operating bench (whole canceller with the cap
+bank, tuning resistor and RX amplifier extracted, cap code 100, DAC code 128, TX at rest), run once at each
+corner with 'make operating-points'. Do not edit it by hand. The bench runs one slot of the logic as a
+transient: the hold tracks the detector for two cycles and then holds, the preamplifier auto-zeroes for three
+cycles and amplifies for one. Each device is read 10 ns before AZ falls (AZ) and 10 ns before the strobe would rise (amp). The drawn blocks appear finger by finger, as their extraction gives them.
 
 The margin is Vds less the saturation voltage that the PSP model reports (vsat). Devices that carry
 less than 1 nA are counted as off, and devices with less than 50 mV across them as switches; both are
@@ -21,44 +21,44 @@ left out of the table. The counts at each corner are listed below.
      - off
    * - tt
      - AZ
-     - 50
-     - 32
-     - 300
+     - 241
+     - 33
+     - 569
    * - tt
      - amp
-     - 50
-     - 33
-     - 299
+     - 241
+     - 34
+     - 568
    * - slow_hot
      - AZ
-     - 50
+     - 241
+     - 27
+     - 575
+   * - slow_hot
+     - amp
+     - 241
+     - 28
+     - 574
+   * - slow_cold
+     - AZ
+     - 241
+     - 22
+     - 580
+   * - slow_cold
+     - amp
+     - 241
      - 24
-     - 308
-   * - slow_hot
-     - amp
-     - 50
-     - 25
-     - 307
-   * - slow_cold
-     - AZ
-     - 51
-     - 18
-     - 313
-   * - slow_cold
-     - amp
-     - 51
-     - 20
-     - 311
+     - 578
    * - fast_cold
      - AZ
-     - 50
-     - 34
-     - 298
+     - 241
+     - 44
+     - 558
    * - fast_cold
      - amp
-     - 50
+     - 241
      - 34
-     - 298
+     - 568
 
 The margin of every active device, in mV, is listed below. A negative margin means triode.
 
@@ -74,24 +74,906 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - slow_cold amp
      - fast_cold AZ
      - fast_cold amp
-   * - xrx.xmen
-     - switch
-     - switch
-     - switch
-     - switch
-     - 29
-     - 29
-     - switch
-     - switch
-   * - xrx.xmp1
-     - 57
-     - 57
-     - -62
-     - -62
-     - -21
-     - -21
-     - 191
-     - 191
+   * - xrx.x100
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x102
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x104
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x107
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x108
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x109
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x110
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x115
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x116
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x118
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x12
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x122
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x126
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x129
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x13
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x130
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x131
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x133
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x134
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x135
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x136
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x139
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x14
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x140
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x141
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x146
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x15
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x151
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x152
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x154
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x155
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x158
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x16
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x162
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x163
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x166
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x168
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x169
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x17
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x170
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x172
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x174
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x175
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x176
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x179
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x18
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x182
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x185
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x189
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x19
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x192
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x195
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x198
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x199
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x20
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x200
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x201
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x202
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x204
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x205
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x206
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x207
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x208
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x211
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x24
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x25
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x32
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x34
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x37
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x40
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x43
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x44
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x45
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x46
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x47
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x48
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x50
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x53
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x54
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x58
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x6
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x61
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x67
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x69
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x7
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x70
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x72
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x73
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x75
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x78
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x79
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x82
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x83
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x86
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x92
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x93
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x96
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x97
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x98
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
+   * - xrx.x99
+     - 110
+     - 110
+     - 61
+     - 61
+     - 96
+     - 96
+     - 153
+     - 153
    * - xdac.xmp4
      - 234
      - 234
@@ -101,15 +983,78 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 108
      - 391
      - 391
-   * - xrx.xms
-     - 164
-     - 164
-     - 93
-     - 93
-     - 131
-     - 131
-     - 214
-     - 214
+   * - xrx.x114
+     - 220
+     - 220
+     - 73
+     - 73
+     - 99
+     - 99
+     - 361
+     - 361
+   * - xrx.x161
+     - 220
+     - 220
+     - 73
+     - 73
+     - 99
+     - 99
+     - 361
+     - 361
+   * - xrx.x188
+     - 220
+     - 220
+     - 73
+     - 73
+     - 99
+     - 99
+     - 361
+     - 361
+   * - xrx.x28
+     - 220
+     - 220
+     - 73
+     - 73
+     - 99
+     - 99
+     - 361
+     - 361
+   * - xrx.x33
+     - 220
+     - 220
+     - 73
+     - 73
+     - 99
+     - 99
+     - 361
+     - 361
+   * - xrx.x5
+     - 220
+     - 220
+     - 73
+     - 73
+     - 99
+     - 99
+     - 361
+     - 361
+   * - xrx.x57
+     - 220
+     - 220
+     - 73
+     - 73
+     - 99
+     - 99
+     - 361
+     - 361
+   * - xrx.x87
+     - 220
+     - 220
+     - 73
+     - 73
+     - 99
+     - 99
+     - 361
+     - 361
    * - xdac.xmb
      - 139
      - 139
@@ -173,6 +1118,564 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 284
      - 184
      - 231
+   * - xrx.x0
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x1
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x10
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x101
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x105
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x106
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x111
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x112
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x120
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x127
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x128
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x132
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x137
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x138
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x142
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x143
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x144
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x148
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x150
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x156
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x159
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x160
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x164
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x165
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x167
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x171
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x173
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x183
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x184
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x190
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x191
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x194
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x196
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x209
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x21
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x210
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x26
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x27
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x29
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x3
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x30
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x31
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x35
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x36
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x38
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x51
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x52
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x55
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x56
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x59
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x63
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x65
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x68
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x76
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x8
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x80
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x81
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x84
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x85
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x88
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x9
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
+   * - xrx.x95
+     - 183
+     - 183
+     - 219
+     - 219
+     - 226
+     - 226
+     - 148
+     - 148
    * - xpre.xmb1
      - 179
      - 179
@@ -209,15 +1712,6 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 284
      - 204
      - 204
-   * - xrx.xmbl
-     - 169
-     - 169
-     - 173
-     - 173
-     - 193
-     - 193
-     - 156
-     - 156
    * - xdac.xmb0
      - 200
      - 200
@@ -281,15 +1775,150 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 304
      - 224
      - 224
-   * - xrx.xmcg
-     - 326
-     - 326
-     - 203
-     - 203
-     - 312
-     - 312
-     - 465
-     - 465
+   * - xrx.x103
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x124
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x145
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x147
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x149
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x180
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x193
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x197
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x22
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x39
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x41
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x42
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x74
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x77
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x90
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
+   * - xrx.x91
+     - 383
+     - 383
+     - 202
+     - 202
+     - 328
+     - 328
+     - 552
+     - 552
    * - xdac.xmt
      - 242
      - 242
@@ -299,7 +1928,7 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 381
      - 258
      - 258
-   * - xrx.xmb0
+   * - xrx.x203
      - 243
      - 243
      - 225
@@ -317,6 +1946,78 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 294
      - 618
      - 618
+   * - xrx.x113
+     - 276
+     - 276
+     - 239
+     - 239
+     - 374
+     - 374
+     - 288
+     - 288
+   * - xrx.x186
+     - 276
+     - 276
+     - 239
+     - 239
+     - 374
+     - 374
+     - 288
+     - 288
+   * - xrx.x187
+     - 276
+     - 276
+     - 239
+     - 239
+     - 374
+     - 374
+     - 288
+     - 288
+   * - xrx.x2
+     - 276
+     - 276
+     - 239
+     - 239
+     - 374
+     - 374
+     - 288
+     - 288
+   * - xrx.x60
+     - 276
+     - 276
+     - 239
+     - 239
+     - 374
+     - 374
+     - 288
+     - 288
+   * - xrx.x62
+     - 276
+     - 276
+     - 239
+     - 239
+     - 374
+     - 374
+     - 288
+     - 288
+   * - xrx.x89
+     - 276
+     - 276
+     - 239
+     - 239
+     - 374
+     - 374
+     - 288
+     - 288
+   * - xrx.x94
+     - 276
+     - 276
+     - 239
+     - 239
+     - 374
+     - 374
+     - 288
+     - 288
    * - xpre.xn1a
      - 352
      - 350
@@ -335,15 +2036,6 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 296
      - 446
      - 448
-   * - xbias.xmp1
-     - 564
-     - 564
-     - 388
-     - 388
-     - 274
-     - 274
-     - 733
-     - 733
    * - xpre.xm2a
      - 346
      - 308
@@ -389,7 +2081,7 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 396
      - 372
      - 420
-   * - xrx.xmp0
+   * - xrx.x64
      - 353
      - 353
      - 333
@@ -407,13 +2099,13 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 342
      - 592
      - 592
-   * - xrx.xmb1
+   * - xrx.x157
      - 494
      - 494
      - 337
      - 337
-     - 364
-     - 364
+     - 363
+     - 363
      - 660
      - 660
    * - xbias.xmp0
@@ -434,6 +2126,15 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 434
      - 741
      - 741
+   * - xbias.xmp1
+     - 567
+     - 567
+     - 397
+     - 397
+     - 402
+     - 402
+     - 735
+     - 735
    * - xdac.xmb1
      - 571
      - 571
@@ -461,6 +2162,15 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 427
      - 739
      - 739
+   * - xrx.x125
+     - 449
+     - 449
+     - 450
+     - 450
+     - 542
+     - 542
+     - 440
+     - 440
    * - xbias.xmp2
      - 614
      - 614
@@ -470,15 +2180,6 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 466
      - 778
      - 778
-   * - xrx.xmr
-     - 466
-     - 466
-     - 464
-     - 464
-     - 555
-     - 555
-     - 455
-     - 455
    * - xbias.xmp4
      - 635
      - 635
@@ -488,6 +2189,15 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 493
      - 797
      - 797
+   * - xrx.x178
+     - 641
+     - 641
+     - 502
+     - 502
+     - 481
+     - 481
+     - 794
+     - 794
    * - xdet.xmf1
      - 664
      - 664

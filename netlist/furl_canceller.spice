@@ -52,9 +52,13 @@ XBT  STB   STROBE VDD VSS sg13g2_buf_2
 XBO  DOUT  DQ     VDD VSS sg13g2_buf_1
 
 * wire load estimate
-C_t     T     VSS 60f   $ 250 um of Metal5 from the pad to the bank and tuning pair
-C_r     R     VSS 60f   $ 250 um of Metal5 from the pad to the bank, tuning pair and amplifier
-C_rfout RFOUT VSS 30f   $ 120 um of Metal4 to the mixer
-C_vg    VG    VSS 10f   $ 50 um of Metal2 from the DAC to the tuning gates
+C_t       T     VSS 60f   $ 250 um of Metal5 from the pad to the bank and tuning pair
+C_r       R     VSS 60f   $ 250 um of Metal5 from the pad to the bank, tuning pair and amplifier
+C_rfout   RFOUT VSS 30f   $ 120 um of Metal4 to the mixer
+C_vg      VG    VSS 10f   $ 50 um of Metal2 from the DAC to the tuning gates
+C_tune_t  T     VSS 6f    $ 40 um of Metal3 from the tuning resistor to the winding end
+C_tune_r  R     VSS 6f    $ 40 um of Metal3 from the tuning resistor to the winding end
+C_tune_tr T     R   2f    $ side coupling of the two tuning feeds
+C_rxout   RFOUT VSS 25f   $ 100 um of Metal4 from the amplifier to the detector and RFOUT
 
 .ends

@@ -4,8 +4,8 @@
 
 .subckt furl_rxamp IN OUT EN IB VDD VSS
 
-* enable
-XMEN IB EN BN VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=1.52u ps=10.12u   $ opens the only reference path, so every current stops; 16 um keeps it a switch at ss and -40 C
+* enable, which opens the only reference path, so every current stops
+XMEN IB EN BN VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=1.52u ps=10.12u   $ 16 um keeps it a switch at ss and -40 C
 
 * current sink, 100 x the reference
 XMB0 BN BN VSS VSS sg13_lv_nmos w=2u   l=0.5u ng=1   ad=0.68p as=0.68p pd=4.68u ps=4.68u

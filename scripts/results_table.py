@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+SOURCES = {"layout": "extracted"}
 
 
 def rows(values_csv):
@@ -16,7 +17,7 @@ def rows(values_csv):
     found = {}
     for entry in csv.DictReader(Path(values_csv).open()):
         corner = entry["where"].split(",")[0].strip()
-        found.setdefault(entry["row"], {})[corner] = (float(entry["value"]), entry["unit"])
+        found.setdefault(entry["row"], {})[corner] = (float(entry["value"]), entry["unit"], entry["netlist"])
     return found
 
 
@@ -27,7 +28,8 @@ def worst(row, values):
     return min(values.items(), key=lambda item: sign * (item[1][0] - bound))
 
 
-def main(values_csv):
+def table(values_csv):
+    """(row, bench, source, typical, worst, limit, status) for every row that the run measured."""
     limits = tomllib.loads((ROOT / "signoff" / "furl.limits.toml").read_text())["spec"]
     measured = rows(values_csv)
     for row in limits:
@@ -37,13 +39,25 @@ def main(values_csv):
         bench = row["figure"].split(".")[0]
         limit = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
         typical = f"{values['tt'][0]:.4g}" if "tt" in values else ""
-        corner, (value, unit) = worst(row, values)
+        corner, (value, unit, _) = worst(row, values)
+        source = " and ".join(sorted({SOURCES.get(entry[2], entry[2]) for entry in values.values()}))
         met = (value >= row["min"]) if "min" in row else (value <= row["max"])
         status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        print(f"| {row['name']} ({unit}) | {bench} | {typical} | {value:.4g} ({corner}) | {limit} | {status} |")
+        yield f"{row['name']} ({unit})", bench, source, typical, f"{value:.4g} ({corner})", limit, status
+
+
+def main(values_csv, form):
+    if form == "md":
+        for cells in table(values_csv):
+            print("| " + " | ".join(cells) + " |")
+        return
+    for cells in table(values_csv):
+        print(f"   * - {cells[0]}")
+        for cell in cells[1:]:
+            print(f"     - {cell}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: results_table.py build/signoff/furl/spec/values.csv")
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["--rst"]):
+        sys.exit("usage: results_table.py build/signoff/furl/spec/values.csv [--rst]")
+    main(sys.argv[1], "rst" if sys.argv[2:] else "md")

@@ -22,7 +22,7 @@ def test_worst_of_a_max_row_in_both_orders():
 def test_rows_from_values(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ngain,tt,6.1,dB,schematic\ngain,slow_hot,5.2,dB,schematic\n")
-    assert results_table.rows(path) == {"gain": {"tt": (6.1, "dB"), "slow_hot": (5.2, "dB")}}
+    assert results_table.rows(path) == {"gain": {"tt": (6.1, "dB", "schematic"), "slow_hot": (5.2, "dB", "schematic")}}
 
 
 def test_garbled_value_fails(tmp_path):

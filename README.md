@@ -6,7 +6,7 @@ Only `signoff run` ending in SIGNOFF PASS is signed off. This first cut ends SIG
 
 ## 1. Block diagram
 
-The blocks and their connections are shown below. Each analog block is one hand-written SPICE subcircuit in `netlist/`, and `netlist/furl_canceller.spice` joins them with the kit standard-cell drivers that sit between the logic and the analog.
+The blocks and their connections are shown below. Each analog block is one hand-written SPICE subcircuit in `netlist/`, and `netlist/furl_canceller.spice` joins them with the kit standard-cell drivers that sit between the logic and the analog. The cap bank, the tuning resistor and the RX amplifier are drawn (section 3), and every bench simulates them extracted.
 
 ```
             TX (100 ohm)                         antenna (50 ohm)
@@ -58,7 +58,23 @@ Each figure below names the bench that made it. All come from the schematic (no 
 
 The linearity row misses at slow_hot at its first attempt (doc/failures.rst, entry 21, and signoff/pending), and gain_stretch is a stretch row not yet reached. The rows of the calibration model, the logic flow and the drawn core have no bench yet. All of these are listed in `signoff/pending`.
 
-## 3. Use
+## 3. Drawn core
+
+The cap bank, the tuning resistor and the RX amplifier are drawn by short klayout.db scripts in `layout/`, which place the kit's PCells one at a time and draw their own wiring (`make layout`, GDS in `build/gds/`). Each drawn block has a configuration of kind analog in `signoff/` that runs the kit's DRC, LVS, extraction and its one row on the extracted layout, and the main configuration simulates all three extracted in every bench. The blocks are listed below with the last `signoff run` of their own configurations.
+
+| block | layout | area (um2) | row on the extracted layout | worst corner | limit | verdict |
+|---|---|---|---|---|---|---|
+| furl_capbank | 16 by 16 common-centroid array of 2.89 um MIM units with a dummy ring, fixed part beside it, switches, gate resistors and ties below | 36836 | capbank_min 1.786 pF | tt (its only corner) | ≤ 1.8 | SIGNOFF PASS |
+| furl_tuning | fixed rppd, triode pair interdigitated about a common centre on one diffusion, gate resistors and DC tie | 1150 | tuning_step 0.715 % | slow_cold | ≤ 1 | SIGNOFF PASS |
+| furl_rxamp | common-gate device, sink with its reference finger at the centre and dummies at the ends, bleed, load, replica, decoupling and coupling MIMs | 19735 | rx_match 11.75 dB | fast_cold | ≥ 10 | SIGNOFF PASS |
+
+The views below are made from the GDS by `scripts/layout_plot.py` (`make layout-plots`).
+
+![furl_capbank](doc/layout_furl_capbank.png)
+![furl_tuning](doc/layout_furl_tuning.png)
+![furl_rxamp](doc/layout_furl_rxamp.png)
+
+## 4. Use
 
 The main job runs the whole canceller with its logic at the typical corner, through reset, START and four search steps at 915 MHz and -6 dBm:
 
@@ -68,28 +84,31 @@ The project's own tests (measurement code, the logic benches under Icarus and th
 
     make test
 
-`make signoff` runs the whole sign-off, as CI does. `.ci/run` installs what the project uses, builds the logic image for d_cosim from source, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
+`make signoff` runs the whole sign-off, as CI does. `.ci/run` installs what the project uses, builds the logic image for d_cosim and the drawn core's GDS from source, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
 
-## 4. Tools
+Design runs outside CI have their own targets: `make operating-points` (doc/operating_points.rst), `make crossings` (doc/crossings.rst), `make settling` (the preamplifier's settling at the strobe), `make search-step` (the transient's step check), `make layout-plots` (the PNG views in doc/) and `make cpu-times`.
 
-The project needs `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the version whose runtime ngspice's `ivlng` loads), Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. CI installs make, NumPy and pytest, and expects the rest on the machine.
+## 5. Tools
 
-## 5. Contents
+The project needs `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the version whose runtime ngspice's `ivlng` loads), Python 3 with NumPy and pytest, KLayout's Python module in the Python that `$PYTHON_EXE` names, and the IHP SG13G2 PDK under `$PDK_ROOT`. CI installs make, NumPy and pytest, and expects the rest on the machine.
+
+## 6. Contents
 
 The repository is laid out as listed below.
 
 | folder | contents |
 |---|---|
 | `netlist/` | one subcircuit a block, and the top level `furl_canceller.spice` |
+| `layout/` | klayout.db scripts of the drawn blocks, which write `build/gds/` |
 | `rtl/` | `furl_search.sv` and its d_cosim wrapper |
 | `tb/` | self-checking logic bench with a behavioural plant, and the reset test |
 | `benches/` | ngspice decks and the bench parts (autotransformer, mixer load) |
 | `scripts/` | command benches (trim search, gain, loss, linearity) and measurement code |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | datasheet, design review table, design failures |
+| `signoff/` | the configurations, the locked limits, the pending list, and the crossings' configuration in `crossings/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, design failures, operating points, crossings, layout views |
 
-## 6. Run times
+## 7. Run times
 
 `.ci/run` took 1429 s of wall time on 8 cores in a fresh clone with an empty HOME, and ended green with SIGNOFF OPEN. Its `signoff run` took 7696 s of user and 74 s of system CPU, 129.5 core-minutes in all, against the 160 that the architecture allows the whole of CI. A run of the same benches just before it took 1333 s and 115.8 core-minutes. The four whole transients run side by side and take most of the wall time.
 

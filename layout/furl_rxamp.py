@@ -21,18 +21,19 @@ CELL = "furl_rxamp"
 MIRROR_WIDTH    = 2.0       # XMB0, XMB1, XMB2 and the sink dummies
 MIRROR_LENGTH   = 0.5
 SINK_FINGERS    = 100       # XMS, drawn as two halves about XMB0
+BLEED_REFERENCE = 2         # XMB1 fingers
 
 ENABLE_WIDTH    = 16.0      # XMEN
-ENABLE_FINGERS  = 4
+ENABLE_FINGERS  = 2
 CG_WIDTH        = 64.0      # XMCG
-CG_FINGERS      = 16
+CG_FINGERS      = 8
 REPLICA_WIDTH   = 0.64      # XMR
 SHORT_LENGTH    = 0.13
 
-PMOS_FINGER     = 4.0       # XMP0, XMBL, XMP1, XMP2 fingers
+PMOS_FINGER     = 8.0       # XMP0, XMBL, XMP1, XMP2 fingers
 PMOS_LENGTH     = 0.5
-BLEED_FINGERS   = 62        # XMBL
-SOURCE_FINGERS  = 8         # XMP1, XMP2
+BLEED_FINGERS   = 31        # XMBL
+SOURCE_FINGERS  = 4         # XMP1, XMP2
 
 LOAD_WIDTH      = 4.0       # XRL
 LOAD_LENGTH     = 23.1
@@ -49,8 +50,8 @@ DECOUPLE_SIDE   = 36.0      # XCG, XCN, XCP
 X0            = 151.2       # left edge of the device rows, right of XCCB
 SINK_ROW_Y    = 1.6         # Activ bottom of the sink row
 SMALL_ROW_Y   = 7.2         # Activ bottom of XMCG and XMEN
-PMOS_ROW_Y    = 16.82       # Activ bottom of the PMOS row
-CAP_ROW_Y     = 30.0        # MIM bottom of the decoupling caps
+PMOS_ROW_Y    = 20.82       # Activ bottom of the PMOS row
+CAP_ROW_Y     = 34.0        # MIM bottom of the decoupling caps
 ISLAND_GAP    = 0.6
 BAR           = 0.34        # gate poly bars
 DRAIN_BAR_AT  = 0.82        # drain bar from the Activ edge
@@ -270,7 +271,7 @@ label(M5_LABEL, "IN", coupling_a.center().x, coupling_a.center().y)
 half = SINK_FINGERS // 2
 sink_row = []
 x = X0
-for fingers in (1, half, 1, 1, 1, half, 1):
+for fingers in (1, half, BLEED_REFERENCE, 1, 1, half, 1):
     device = Device("nmos", MIRROR_WIDTH * fingers, MIRROR_LENGTH, fingers, x, SINK_ROW_Y)
     sink_row.append(device)
     x = device.active.right + ISLAND_GAP
@@ -384,7 +385,7 @@ bleed_straps = bleed.gate_straps()
 hwire(METAL2, bleed_straps[0].center().x - 0.145, reference.drains[0].center().x + 0.145, bleed.bar_y, 0.3)
 
 source_ref.gate_bar(source_ref.gates[0].left, source.gates[-1].right)
-source_ref.diode(4)
+source_ref.diode(SOURCE_FINGERS // 2)
 source_ref.drain_bar()
 
 # OUT: common-gate drain straight up to the bleed drain
@@ -392,18 +393,18 @@ out_x = cg.drains[1].center().x
 rect(METAL1, out_x - 0.5, cg.drain_y, out_x + 0.5, bleed.drain_y)
 label(M1_LABEL, "OUT", out_x, (cg.drain_y + bleed.drain_y) / 2)
 
-# BP and BR on Metal2, BR below BP where they turn
+# BP and BR on Metal2, BP turning below BR so that they do not cross
 reference_x = reference.drains[0].center().x
 source_ref_x = source_ref.drains[1].center().x
-br_turn = cg.drain_y + 0.8
-bp_turn = br_turn + 0.8
+bp_turn = cg.drain_y + 0.8
+br_turn = bp_turn + 0.8
 via1(reference_x, reference.drain_y)
 via1(source_ref_x, source_ref.drain_y)
 vwire(METAL2, br_x, riser_top, br_turn, 0.3)
-hwire(METAL2, br_x - 0.15, source_ref_x + 0.15, br_turn, 0.3)
+hwire(METAL2, source_ref_x - 0.15, br_x + 0.15, br_turn, 0.3)
 vwire(METAL2, source_ref_x, br_turn, source_ref.drain_y, 0.3)
 vwire(METAL2, bp_x, riser_top, bp_turn, 0.3)
-hwire(METAL2, bp_x - 0.15, reference_x + 0.15, bp_turn, 0.3)
+hwire(METAL2, reference_x - 0.15, bp_x + 0.15, bp_turn, 0.3)
 vwire(METAL2, reference_x, bp_turn, bleed.bar_y, 0.3)
 
 # ------------------------------------------------------------------------------
@@ -440,7 +441,7 @@ sink_cap = capacitor(DECOUPLE_SIDE, X0 + 40.0, CAP_ROW_Y)
 bleed_cap = capacitor(DECOUPLE_SIDE, X0 + 80.0, CAP_ROW_Y)
 
 # VCG on Metal4 from the replica to the source and to XCG
-vcg_y = bp_turn + 0.8
+vcg_y = br_turn + 0.8
 vcg_source_x = source.drains[len(source.drains) // 2].center().x
 replica_drain_x = replica.drains[0].center().x
 stack(replica_drain_x + 0.3, replica.drain_y, "Metal1", "Metal4")
@@ -462,14 +463,17 @@ bn_via_y = top_plate_via(sink_cap, bn_cap_x)
 vwire(METAL3, bn_stack_x, enable.source_y, bn_via_y, 0.6)
 hwire(METAL3, bn_cap_x, bn_stack_x + 0.3, bn_via_y, 0.6)
 
-# BP on Metal3 from the reference drain to XCP
+# BP on Metal4 from the reference drain to XCP. It runs below the tab row,
+# because BN rises on Metal3 in its way and XCN's tab stack sits on the row.
 bp_stack_x = reference_x + 0.9
-stack(bp_stack_x, reference.drain_y, "Metal1", "Metal3")
+stack(bp_stack_x, reference.drain_y, "Metal1", "Metal4")
 rect(METAL1, reference_x, reference.drain_y - 0.25, bp_stack_x, reference.drain_y + 0.25)
 bp_cap_x = X0 + 82.0
 bp_via_y = top_plate_via(bleed_cap, bp_cap_x)
-vwire(METAL3, bp_stack_x, reference.drain_y, bp_via_y, 0.6)
-hwire(METAL3, bp_stack_x - 0.3, bp_cap_x, bp_via_y, 0.6)
+bp_run_y = vdd_y + 1.1
+vwire(METAL4, bp_stack_x, reference.drain_y, bp_run_y + 0.3, 0.6)
+hwire(METAL4, bp_stack_x - 0.3, bp_cap_x + 0.3, bp_run_y, 0.6)
+vwire(METAL4, bp_cap_x, bp_run_y - 0.3, bp_via_y, 0.6)
 
 # VSS plates of XCG and XCN, joined and dropped to the tap on Metal5
 vss_x = X0 + 38.0

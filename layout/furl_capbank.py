@@ -22,13 +22,31 @@ CELL = "furl_capbank"
 
 UNIT_SIDE     = 2.89     # cap_cmim w = l, one unit
 FIXED_SIDE    = 32.45    # XCF
-FINGER_W      = 3.6      # switch width per unit
+UNIT_W        = 3.6      # switch width per unit
 SWITCH_L      = 0.13
 GATE_RES_W    = 1.0      # XRGk, 5 kohm
 GATE_RES_L    = 19.2
 TIE_W         = 0.5      # XRTk, 100 kohm
 TIE_L         = 192.0
 BITS          = 8
+
+# Switch fingers by bit: finger width (um), count, and the net of the outer
+# strips. Bits 3 to 6 give their outer strips to R and bit 7 keeps them on N,
+# because junction on N raises a bit's step. Of the splits measured, this one
+# left the smallest worst code step.
+FINGERS = {
+    7: (14.4, 32, "N"),
+    6: (14.4, 16, "R"),
+    5: (14.4, 8,  "R"),
+    4: (14.4, 4,  "R"),
+    3: (14.4, 2,  "R"),
+    2: (14.4, 1,  "N"),
+    1: (7.2,  1,  "N"),
+    0: (3.6,  1,  "N"),
+}
+ROW_H         = max(width for width, _, _ in FINGERS.values())
+FEED_BOTH_W   = 14.4     # strips fed at both ends
+LINE_GAP      = 0.6      # between the R and N lines at each end
 
 # The ties return to TIE_NET. Any other name leaves the return line off R and
 # labels it as a port of that name, for a separate tie bias.
@@ -143,7 +161,7 @@ tie_x = spine_x + SPINE_W + 2.5                # left heads of the ties
 tie_y = [3.0 + 0.7 + i * TIE_PITCH for i in range(BITS)]
 gate_res_bottom = tie_y[-1] + 0.2 + 1.6
 switch_y = gate_res_bottom + GATE_RES_L + 0.61 + 0.9
-band_bottom = switch_y + 3.6 + 2.0
+band_bottom = switch_y + ROW_H + 2.0
 band_lines = 2 * BITS + 1
 band_top = band_bottom + (band_lines - 1) * LINE_PITCH + LINE_W
 array_x = spine_x + SPINE_W + 6.0              # MIM corner of dummy column -1
@@ -242,21 +260,47 @@ def switch_width(fingers):
     return 0.3 + FINGER_PITCH * fingers
 
 
+def strap_y(bit):
+    """Bottom of the N strap, near the top of the switch."""
+    return switch_y + FINGERS[bit][0] - 1.25
+
+
 def draw_switch(bit, x):
     """One switch, sources on the upper strap (N), drains on the R bus."""
-    fingers = 2 ** bit
-    place("nmos", {"w": um(FINGER_W * fingers), "l": um(SWITCH_L), "ng": str(fingers)}, x, switch_y)
+    finger_w, fingers, outer = FINGERS[bit]
+    assert abs(finger_w * fingers - UNIT_W * 2 ** bit) < 1e-6
+    place("nmos", {"w": um(finger_w * fingers), "l": um(SWITCH_L), "ng": str(fingers)}, x, switch_y)
     width = switch_width(fingers)
     y = switch_y
+    top = strap_y(bit) + 0.07
 
     # source and drain straps
+    # Strips of FEED_BOTH_W or longer are fed at both ends, because a 0.16 um
+    # Metal1 strip fed from one end adds about a quarter to the on-resistance
+    # of a 14.4 um finger.
+    both = finger_w >= FEED_BOTH_W
     for strip in range(fingers + 1):
         sx = x + 0.15 + FINGER_PITCH * strip
-        low = 2.42 if strip % 2 == 0 else 0.32
-        rect("Metal1", sx - 0.13, y + low - 0.02, sx + 0.13, y + low + 0.78)
-        via("Via1", sx, y + low + 0.13)
-        via("Via1", sx, y + low + 0.63)
-    rect("Metal2", x - SWITCH_MARGIN, y + 2.35, x + width, y + 3.25)
+        on_n = strip % 2 == (0 if outer == "N" else 1)
+        pads = [top, y + 1.22 + LINE_GAP] if on_n else [y + 0.32, top - 0.9 - LINE_GAP]
+        for low in pads[:2 if both else 1]:
+            rect("Metal1", sx - 0.13, low - 0.02, sx + 0.13, low + 0.78)
+            via("Via1", sx, low + 0.13)
+            via("Via1", sx, low + 0.63)
+    rect("Metal2", x - SWITCH_MARGIN, strap_y(bit), x + width, strap_y(bit) + 0.9)
+    if both:
+        # lower N line, joined on the tie feed
+        lower = y + 1.15 + LINE_GAP
+        rect("Metal2", x - 1.2, lower, x + width, lower + 0.9)
+        via("Via2", x - 1.0, lower + 0.45)
+
+        # upper R line, dropped to the R bus on the right
+        riser = x + width + 0.6
+        upper = strap_y(bit) - LINE_GAP - 0.9
+        rect("Metal2", x, upper, riser + 0.2, upper + 0.9)
+        rect("Metal3", riser - 0.15, y + 0.45, riser + 0.15, upper + 0.7)
+        via("Via2", riser, y + 0.7)
+        via("Via2", riser, upper + 0.45)
 
     # gate comb below the active area
     first, last = x + 0.255, x + 0.555 + FINGER_PITCH * (fingers - 1)
@@ -268,8 +312,14 @@ def draw_switch(bit, x):
     return width
 
 
+# The row is placed so that bit 7 drops to its bus at the centroid of its
+# columns. Its whole current runs along 0.2 um bus lines, which the capacitance
+# extraction does not show.
+pitches = [switch_width(FINGERS[bit][1]) + SWITCH_GAP + SWITCH_MARGIN for bit in range(BITS)]
+columns_7 = [line_x(col, 2 * SLOT[7] + 1) for col in range(SIZE) if COLUMN_BITS[col] == 7]
+x = max(tie_x + 5.0, sum(columns_7) / len(columns_7) + 2.0 - sum(pitches[:BITS - 1]))
+
 switch_x = {}
-x = tie_x + 5.0
 for bit in range(BITS):
     switch_x[bit] = x
     x += draw_switch(bit, x) + SWITCH_GAP + SWITCH_MARGIN
@@ -284,7 +334,7 @@ gate_params = {"w": um(GATE_RES_W), "l": um(GATE_RES_L), "b": "0"}
 tie_params = {"w": um(TIE_W), "l": um(TIE_L), "b": "0"}
 for bit in range(BITS):
     x = switch_x[bit]
-    centre = x + switch_width(2 ** bit) / 2
+    centre = x + switch_width(FINGERS[bit][1]) / 2
 
     # gate resistor, G on top, B below
     res_x = centre - GATE_RES_W / 2
@@ -297,15 +347,15 @@ for bit in range(BITS):
     # switch node from the band
     drop = x - 2.0
     y_bus = band_line_y(bus_line(bit))
-    rect("Metal2", drop - 0.2, switch_y + 3.0, drop + 0.2, y_bus + LINE_W + ENDCAP)
+    rect("Metal2", drop - 0.2, strap_y(bit) + 0.65, drop + 0.2, y_bus + LINE_W + ENDCAP)
     via("Via2", drop, y_bus + LINE_W / 2)
     bus_extent[bit].append(drop - 0.2)
 
     # tie, fed down from the switch strap and along its own row
     feed = x - 1.0
     row = tie_y[BITS - 1 - bit]
-    rect("Metal3", feed - 0.15, row - 0.4, feed + 0.15, switch_y + 3.0)
-    via("Via2", feed, switch_y + 2.8)
+    rect("Metal3", feed - 0.15, row - 0.4, feed + 0.15, strap_y(bit) + 0.65)
+    via("Via2", feed, strap_y(bit) + 0.45)
     via("Via2", feed, row - 0.25)
     rect("Metal2", tie_x - 0.43, row - 0.4, feed + 0.15, row - 0.1)
     place("rppd", tie_params, tie_x, row, 270)
@@ -344,7 +394,7 @@ stack(fixed_x + 1.0, switch_y + 0.25, fixed_x + 4.0, switch_y + 1.15, 2, 5)
 
 # One long tap above the switch row keeps every switch within the latch-up
 # distance of a substrate tie.
-tap_y = switch_y + 4.3
+tap_y = switch_y + ROW_H + 0.7
 tap_right = switch_right + 1.0
 place("ptap1", {"w": um(tap_right - spine_x), "l": "0.78u"}, spine_x, tap_y)
 rect("Metal3", spine_x, tap_y, spine_x + SPINE_W, bar_y + 0.4)

@@ -51,16 +51,18 @@ XU1 T N1 furl_capbank_u2
 XU0 T N0 furl_capbank_u1
 
 * switches, 3.6 um of width per unit
-* Ron*Cu is 3 ps at ss, traded against 0.5 pF of junction on R.
-* The drain with the shared inner diffusions faces R to keep that node light.
-XM7 R G7 N7 VSS sg13_lv_nmos w=460.8u l=0.13u ng=128 ad=87.55p as=88.63p pd=48.64u ps=56.44u
-XM6 R G6 N6 VSS sg13_lv_nmos w=230.4u l=0.13u ng=64  ad=43.78p as=44.86p pd=24.32u ps=32.12u
-XM5 R G5 N5 VSS sg13_lv_nmos w=115.2u l=0.13u ng=32  ad=21.89p as=22.97p pd=12.16u ps=19.96u
-XM4 R G4 N4 VSS sg13_lv_nmos w=57.6u  l=0.13u ng=16  ad=10.94p as=12.02p pd=6.08u  ps=13.88u
-XM3 R G3 N3 VSS sg13_lv_nmos w=28.8u  l=0.13u ng=8   ad=5.47p  as=6.55p  pd=3.04u  ps=10.84u
-XM2 R G2 N2 VSS sg13_lv_nmos w=14.4u  l=0.13u ng=4   ad=2.74p  as=3.82p  pd=1.52u  ps=9.32u
-XM1 R G1 N1 VSS sg13_lv_nmos w=7.2u   l=0.13u ng=2   ad=1.37p  as=2.45p  pd=0.76u  ps=8.56u
-XM0 R G0 N0 VSS sg13_lv_nmos w=3.6u   l=0.13u ng=1   ad=1.22p  as=1.22p  pd=7.88u  ps=7.88u
+* Ron*Cu is 3.0 ps at ss on the 14.4 um fingers (3.3 ps on 3.6 um ones),
+* traded against 0.5 pF of junction on R. Bits 3 to 6 give their outer
+* strips to R and bit 7 keeps them on N, because junction on N raises a bit's
+* step. Of the splits measured, this one left the smallest worst code step.
+XM7 R G7 N7 VSS sg13_lv_nmos w=460.8u l=0.13u ng=32 ad=87.55p as=91.87p pd=12.16u ps=41.56u   $ 14.4 um fingers, four units each
+XM6 R G6 N6 VSS sg13_lv_nmos w=230.4u l=0.13u ng=16 ad=48.10p as=43.78p pd=35.48u ps=6.08u    $ 14.4 um fingers, four units each
+XM5 R G5 N5 VSS sg13_lv_nmos w=115.2u l=0.13u ng=8  ad=26.21p as=21.89p pd=32.44u ps=3.04u    $ 14.4 um fingers, four units each
+XM4 R G4 N4 VSS sg13_lv_nmos w=57.6u  l=0.13u ng=4  ad=15.26p as=10.94p pd=30.92u ps=1.52u    $ 14.4 um fingers, four units each
+XM3 R G3 N3 VSS sg13_lv_nmos w=28.8u  l=0.13u ng=2  ad=9.79p  as=5.47p  pd=30.16u ps=0.76u    $ 14.4 um fingers, four units each
+XM2 R G2 N2 VSS sg13_lv_nmos w=14.4u  l=0.13u ng=1  ad=4.90p  as=4.90p  pd=29.48u ps=29.48u   $ one finger of four units
+XM1 R G1 N1 VSS sg13_lv_nmos w=7.2u   l=0.13u ng=1  ad=2.45p  as=2.45p  pd=15.08u ps=15.08u   $ one finger, the whole bit
+XM0 R G0 N0 VSS sg13_lv_nmos w=3.6u   l=0.13u ng=1  ad=1.22p  as=1.22p  pd=7.88u  ps=7.88u    $ one finger, the whole bit
 
 * gate feeds
 * 5 kohm lets every gate from bit 4 up ride on the signal, which halves the

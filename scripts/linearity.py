@@ -3,6 +3,8 @@
 # linearity.py  ·  rejection change from -20 to -6 dBm carrier
 # ------------------------------------------------------------------------------
 
+import math
+
 import furl_front as front
 import rejection
 import trim
@@ -71,8 +73,19 @@ def transient_rejection(carrier, level_dbm, cap, dac, tag):
     front.run(front.canceller(f"* rejection at {level_dbm} dBm", [*stimulus(carrier, vemf), initial], control,
                               cap, dac, fq=carrier), tag)
     time, value = rejection.read_wrdata(front.output_folder() / f"{tag}.txt")
-    amplitude = rejection.carrier_amplitude(time, value, carrier, WINDOW_CYCLES)
-    return rejection.rejection_db(vemf, amplitude), levels
+    phasor = rejection.carrier_phasor(time, value, carrier, WINDOW_CYCLES)
+    return rejection.rejection_db(vemf, abs(phasor)), levels, phasor / (vemf / 2)
+
+
+def balance_change_db(residual_small, residual_large):
+    """How far below TX the balance moves between the levels, from the residuals VR/(Vemf/2) at fixed codes.
+
+    Unlike the rejection change, this does not depend on how deep the small-signal null happens to be.
+    """
+    change = abs(residual_large - residual_small)
+    if not change > 0:
+        raise ValueError("the residuals at the two levels are equal")
+    return -20 * math.log10(change)
 
 
 def lower_change(changes):
@@ -87,13 +100,14 @@ def main():
     changes = {}
     for carrier, (cap, dac, _) in sorted(best.items()):
         mhz = round(carrier / 1e6)
-        (small, quiet), (large, loud) = (transient_rejection(carrier, level, cap, dac, f"tran_{mhz}_{-level}dbm")
-                                         for level in LEVELS_DBM)
+        (small, quiet, residual_small), (large, loud, residual_large) = (
+            transient_rejection(carrier, level, cap, dac, f"tran_{mhz}_{-level}dbm") for level in LEVELS_DBM)
         changes[carrier] = large - small
         for node in SLOW_NODES:
             print(f"shift_{mhz}_{node.split('.')[-2][1:]}_{node.split('.')[-1]}_mv = {(loud[node] - quiet[node]) * 1e3:.3f}")
         print(f"rejection_{mhz}_20dbm_db = {small:.3f}")
         print(f"rejection_{mhz}_6dbm_db = {large:.3f}")
+        print(f"balance_change_{mhz}_db = {balance_change_db(residual_small, residual_large):.3f}")
     print(f"rejection_change_db = {lower_change(changes):.3f}")
 
 

@@ -26,8 +26,8 @@ def read_wrdata(path):
     return data[:, 0], data[:, 1]
 
 
-def carrier_amplitude(time, value, frequency, cycles):
-    """Peak amplitude at the carrier over the last whole cycles, by a least-squares fit with a DC term."""
+def carrier_phasor(time, value, frequency, cycles):
+    """Carrier phasor P over the last whole cycles, value = Re(P*exp(j*w*t)), by a least-squares fit with a DC term."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if not np.all(np.isfinite(value)) or not np.all(np.diff(time) > 0):
         raise WaveformError("waveform has non-finite values or time that does not rise")
@@ -41,7 +41,12 @@ def carrier_amplitude(time, value, frequency, cycles):
     phase = 2 * math.pi * frequency * grid
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
     (cosine, sine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return math.hypot(cosine, sine)
+    return complex(cosine, -sine)
+
+
+def carrier_amplitude(time, value, frequency, cycles):
+    """Peak amplitude at the carrier over the last whole cycles."""
+    return abs(carrier_phasor(time, value, frequency, cycles))
 
 
 def rejection_db(vemf, amplitude):

@@ -2,6 +2,7 @@
 # test_rejection.py  ·  carrier amplitude, rejection and null centre
 # ------------------------------------------------------------------------------
 
+import cmath
 import math
 
 import numpy as np
@@ -138,3 +139,20 @@ def test_settle_follows_the_slowest_off_bit():
     assert linearity.settle_ns(101) == 960      # bit 7 off
     assert linearity.settle_ns(131) == 480      # bit 6 the highest off
     assert linearity.settle_ns(255) == linearity.LEAST_SETTLE_NS
+
+
+# carrier phasor
+def test_phasor_of_a_known_sine():
+    time, value = waveform(2.5e-3, offset=0.31, jitter=True)
+    expected = 2.5e-3 * cmath.exp(1j * (0.4 - math.pi / 2))
+    assert abs(rejection.carrier_phasor(time, value, CARRIER, 8) - expected) < 2.5e-6
+
+
+# balance change between the levels
+def test_balance_change_of_a_known_step():
+    assert linearity.balance_change_db(1e-3, 1e-3 + 1e-4j) == pytest.approx(80.0)
+
+
+def test_balance_change_needs_a_change():
+    with pytest.raises(ValueError):
+        linearity.balance_change_db(2e-4, 2e-4)

@@ -10,7 +10,7 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := signoff/crossings/furl_crossings.toml
 
-.PHONY: all cosim layout layout-plots search signoff test slice search-step cpu-times operating-points crossings settling detector-curve clean
+.PHONY: all cosim layout layout-plots search signoff test slice search-step cpu-times operating-points crossings settling dac-step detector-curve clean
 
 all: cosim layout
 
@@ -83,6 +83,12 @@ crossings:
 	  done; \
 	done
 	$(PYTHON) scripts/crossings_report.py
+
+# DAC settling after a code step into the tuning gates, at the four corners
+dac-step:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) dac_step --corner $$corner --out build/dac_step_$$corner -j 1 || exit 1; \
+	done
 
 # preamplifier settling at the strobe, at the four corners
 settling:

@@ -9,7 +9,25 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = {"layout": "extracted"}
+CONFIG = ROOT / "signoff" / "furl.toml"
+
+
+def sources():
+    """{bench: source} from the main configuration: the drawn blocks that a bench simulates."""
+    config = tomllib.loads(CONFIG.read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    found = {}
+    for bench in config["bench"]:
+        if "no_corners" in bench:
+            found[bench["name"]] = "RTL"
+            continue
+        text = " ".join(bench.get("cell", [])) if "command" in bench else (ROOT / bench["deck"]).read_text()
+        if "command" in bench and "cell" not in bench:
+            raise ValueError(f"command bench {bench['name']} lists no cells")
+        if "deck" in bench and "furl_canceller" in text:
+            text += " " + " ".join(drawn)
+        found[bench["name"]] = "extracted core" if any(name in text for name in drawn) else "schematic"
+    return found
 
 
 def rows(values_csv):
@@ -32,6 +50,7 @@ def table(values_csv):
     """(row, bench, source, typical, worst, limit, status) for every row that the run measured."""
     limits = tomllib.loads((ROOT / "signoff" / "furl.limits.toml").read_text())["spec"]
     measured = rows(values_csv)
+    source_of = sources()
     for row in limits:
         values = measured.get(row["name"])
         if not values:
@@ -40,7 +59,7 @@ def table(values_csv):
         limit = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
         typical = f"{values['tt'][0]:.4g}" if "tt" in values else ""
         corner, (value, unit, _) = worst(row, values)
-        source = " and ".join(sorted({SOURCES.get(entry[2], entry[2]) for entry in values.values()}))
+        source = source_of[bench]
         met = (value >= row["min"]) if "min" in row else (value <= row["max"])
         status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
         yield f"{row['name']} ({unit})", bench, source, typical, f"{value:.4g} ({corner})", limit, status

@@ -1,8 +1,9 @@
 Crossings
 =========
 
-Each block's shortest bench is run once on the schematic at the crossings of the ranges that the four
-sign-off corners leave out, with 'make crossings' (configuration signoff/crossings/furl_crossings.toml).
+Each block's shortest bench is run once at the crossings of the ranges that the four sign-off corners
+leave out, with 'make crossings' (configuration signoff/crossings/furl_crossings.toml), with the cap bank,
+the tuning resistor and the RX amplifier extracted and the other blocks on the schematic.
 The ss, 1.08 V, -40 C crossing is the slow_cold corner, which signoff run covers. This file is written by
 scripts/crossings_report.py from those runs. Do not edit it by hand.
 
@@ -36,84 +37,84 @@ The figure of every row of these benches at each case is listed below.
      - capbank
      - fast_hot_low
      - capbank_min
-     - 1.561 pF
+     - 1.621 pF
      - ≤ 1.8
      - not judged, the row holds at tt only
    * - furl_capbank
      - capbank
      - fast_hot_low
      - capbank_max
-     - 4.419 pF
+     - 4.543 pF
      - ≥ 4.8
      - not judged, the row holds at tt only
    * - furl_capbank
      - capbank
      - slow_bcs
      - capbank_min
-     - 1.551 pF
+     - 1.615 pF
      - ≤ 1.8
      - not judged, the row holds at tt only
    * - furl_capbank
      - capbank
      - slow_bcs
      - capbank_max
-     - 4.419 pF
+     - 4.543 pF
      - ≥ 4.8
      - not judged, the row holds at tt only
    * - furl_capbank
      - capbank
      - fast_wcs
      - capbank_min
-     - 1.887 pF
+     - 1.954 pF
      - ≤ 1.8
      - not judged, the row holds at tt only
    * - furl_capbank
      - capbank
      - fast_wcs
      - capbank_max
-     - 5.372 pF
+     - 5.497 pF
      - ≥ 4.8
      - not judged, the row holds at tt only
    * - furl_capbank with the hybrid
      - null
      - fast_hot_low
      - null_low
-     - 794.6 MHz
+     - 784.3 MHz
      - ≤ 825
      - met
    * - furl_capbank with the hybrid
      - null
      - fast_hot_low
      - null_high
-     - 1264 MHz
+     - 1245 MHz
      - ≥ 985
      - met
    * - furl_capbank with the hybrid
      - null
      - slow_bcs
      - null_low
-     - 794.7 MHz
+     - 784.3 MHz
      - ≤ 825
      - met
    * - furl_capbank with the hybrid
      - null
      - slow_bcs
      - null_high
-     - 1268 MHz
+     - 1247 MHz
      - ≥ 985
      - met
    * - furl_capbank with the hybrid
      - null
      - fast_wcs
      - null_low
-     - 724.8 MHz
+     - 716.9 MHz
      - ≤ 825
      - met
    * - furl_capbank with the hybrid
      - null
      - fast_wcs
      - null_high
-     - 1167 MHz
+     - 1150 MHz
      - ≥ 985
      - met
    * - furl_tuning and furl_dac
@@ -127,7 +128,7 @@ The figure of every row of these benches at each case is listed below.
      - tuning
      - fast_hot_low
      - tuning_high
-     - 506.9 ohm
+     - 507.1 ohm
      - ≥ 431.25
      - met
    * - furl_tuning and furl_dac
@@ -148,28 +149,28 @@ The figure of every row of these benches at each case is listed below.
      - tuning
      - slow_bcs
      - tuning_high
-     - 508.4 ohm
+     - 508.5 ohm
      - ≥ 431.25
      - met
    * - furl_tuning and furl_dac
      - tuning
      - slow_bcs
      - tuning_step
-     - 0.6678 %
+     - 0.668 %
      - ≤ 1
      - met
    * - furl_tuning and furl_dac
      - tuning
      - fast_wcs
      - tuning_low
-     - 216.7 ohm
+     - 216.8 ohm
      - ≤ 258.75
      - met
    * - furl_tuning and furl_dac
      - tuning
      - fast_wcs
      - tuning_high
-     - 604.5 ohm
+     - 604.6 ohm
      - ≥ 431.25
      - met
    * - furl_tuning and furl_dac
@@ -204,21 +205,21 @@ The figure of every row of these benches at each case is listed below.
      - match
      - fast_hot_low
      - rx_match
-     - 13.48 dB
+     - 12.14 dB
      - ≥ 10
      - met
    * - furl_rxamp and furl_bias
      - match
      - slow_bcs
      - rx_match
-     - 14.22 dB
+     - 12.74 dB
      - ≥ 10
      - met
    * - furl_rxamp and furl_bias
      - match
      - fast_wcs
      - rx_match
-     - 12.14 dB
+     - 11.46 dB
      - ≥ 10
      - met
    * - furl_detector and furl_hold

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (R1 to R3), and the runs of the first circuit a fourth (R4). The first circuit was then reviewed as built (C1 to C12, section 5). Each finding is listed with its failing case, its severity, the fix taken and the test or run that covers it. The last column says whether that test or run has been run on the present design, and on what.
+The plan was reviewed before design work, and a second reading of the plan and the specification added three cases (R1 to R3), the runs of the first circuit a fourth (R4), and the drawn core and the linearity runs two more (R5 and R6). The first circuit was then reviewed as built (C1 to C12, section 5). Each finding is listed with its failing case, its severity, the fix taken and the test or run that covers it. The last column says whether that test or run has been run on the present design, and on what.
 
 1. Findings
 -----------
@@ -21,9 +21,9 @@ The findings of the review and the second reading are listed below.
    * - D1
      - A constant-gm amplifier bias grows the load drop when hot, so at 1.08 V and 105 C the drain falls to 0.3 V and the common-gate device leaves saturation.
      - fatal
-     - Constant 1.0 mA from IREF. The rppd load carries a fixed 0.4 mA and a PMOS bleed the rest.
+     - Constant 1.0 mA from IREF. The rppd load carries a fixed 0.25 mA and a PMOS bleed the rest.
      - gain and rx_match rows at slow_hot; operating-point table of every device at four corners
-     - rows: schematic, every corner in CI; table: once, outside CI (section 2)
+     - rows: extracted core, every corner in CI; table: once, outside CI (section 2)
    * - D2
      - A DAC string tied to VDD gives tuning steps of 1.2 to 2.3 % at fast_cold.
      - serious
@@ -120,6 +120,18 @@ The findings of the review and the second reading are listed below.
      - Not changed. The error only makes the first compare of the coarse cap phase (cap 16 against cap 0) read a larger fall, and that compare falls at every corner, because the trimmed cap codes lie between 101 and 190 (tune bench). A hold that starts low, as after power-up or a finished calibration, is charged by the follower's source side within the sample. The search_fall figure includes the error at every corner.
      - two runs of the search deck to 1.3 us from two start states of the hold (section 4); trimmed codes of the tune bench at four corners
      - schematic, tt, run outside CI; later samples not measured
+   * - R5
+     - The bank's unit wiring (0.2 um Metal3 bit lines and Metal4 column lines) adds series resistance that the capacitance-only extraction leaves out. An estimate from the drawn widths and lengths at 88 mohm a square gives about 0.85 mS at 915 MHz for bit 7 alone, against 0.08 to 0.12 mS for the switches at the null in the conductance budget.
+     - major
+     - Not changed yet. One run of the bank with Magic's resistance extraction (parasitics "rc", capbank bench, tt) gave 4.16 pF and 8.67 mS at code 255, against 5.02 pF and 0.39 mS with capacitance only. That netlist also holds wire resistors of up to 818 kohm between points of one switch node, which none of its drawn layers can give at its sheet resistance, so the run is not taken as a figure. Wider bit lines, with a resistance extraction that can be trusted on the array, come with the next revision of the bank.
+     - capbank bench with the bank's wire resistance; tune bench at four corners
+     - estimate and one rc run at tt outside CI; open in signoff/pending
+   * - R6
+     - The DAC output settles through its tap resistance into the tuning gates, and no row checks it, because the whole transient moves only the cap code. A one-code step (135 to 136) keeps 0.3 to 4.4 % of its size at the strobe, 500 ns after the code moves, and the fine search's probe pair (96 to 160) keeps 0.6 to 1.5 %. A pair with more gate, as the linearity fix needs, keeps up to 28 and 25 %.
+     - minor
+     - Not changed on the present pair. A buffered DAC output must come before a longer tuning pair.
+     - dac_step bench at four corners (make dac-step)
+     - extracted tuning resistor, outside CI
 
 2. Operating points (D1)
 ------------------------
@@ -198,15 +210,15 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
    * - C2
      - The whole transient took 18 to 37 minutes of CPU a corner, and CI would pass 120 minutes on a 2-core machine.
      - serious
-     - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), and predict the null from three points of the complex residual (entry 24), which brought tune from 112 to 43 s at tt. The hold bench runs its droop on 4 ns steps (10 s). Still open: the whole transient (step held near 48 ps by truncation error, entry 25) and the linearity bench, whose windows now start from settled runs (C10).
+     - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), and predict the null from three points of the complex residual (entry 24), which brought tune from 112 to 43 s at tt. The hold bench runs its droop on 4 ns steps (10 s). Still open: the whole transient (step held near 48 ps by truncation error, entry 25, and about twice as many devices once the drawn blocks are extracted finger by finger, entry 29) and the linearity bench, whose windows now start from settled runs (C10). The main signoff run of the CI run in the README took 193.2 core-minutes.
      - CPU time of each bench at typical in the README (make cpu-times); core-minutes of CI
-     - every bench timed at typical, one at a time; the whole of CI took 115.8 and 129.5 core-minutes in two runs; four benches over their budgets
+     - CI run in a fresh clone: over the 160 core-minutes (README, section 7); open in signoff/pending
    * - C3
      - Rejection falls 5.3 dB from -20 to -6 dBm at slow_hot.
      - serious
-     - With the DAC's sources saturated (C4) and the windows settled (C10), the row reads -0.71 dB at slow_hot (doc/failures.rst, entry 21).
+     - With the DAC's sources saturated (C4) and the windows settled (C10), the row reads -0.71 dB at slow_hot on the schematic and -10.05 dB on the extracted core. Settled diagnostic runs found the tuning resistor's triode pair as the element that moves with the carrier, since an ideal conductance in its place gives +0.06 dB. A 0.5 um pair gave -3.14 dB but slowed the DAC's steps, so it was not taken (doc/failures.rst, entry 21).
      - linearity row at slow_hot
-     - run in CI, met (second attempt)
+     - run in CI on the extracted core, missed after four recorded runs; open in signoff/pending
    * - C4
      - Preamplifier loads and tail, the RX gate-bias replica source and the DAC string source below 50 mV of margin.
      - moderate
@@ -216,7 +228,7 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
    * - C5
      - One offset sample stopped with 'timestep too small', so the offset row had no sigma.
      - moderate
-     - With the phase timing of C1 all 16 samples run to a figure at tt (34.3 uV sigma). No deck setting was changed for it.
+     - With the phase timing of C1 all 16 samples ran to a figure at tt (34.3 uV sigma). After the preamplifier changes of C4 two samples stopped at the strobe, and the bench's bias sources got the mirror's output resistance (doc/failures.rst, entry 30). All 16 run, 62.2 uV sigma.
      - comparator_offset row, 16 samples
      - schematic, run
    * - C6

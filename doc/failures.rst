@@ -103,14 +103,28 @@ At slow_cold the search bench took 828 s of CPU against about 650 s at the other
 
 The tune bench took 181 s of CPU at tt against 90 s. Every trim point called ac, which solved the canceller's operating point from cold through about 335 Newton iterations of gmin stepping, and every search step started a new ngspice that parsed the deck again. The trim search now keeps one ngspice session in pipe mode for both carriers, altering the winding loss between them. After the first operating point, the code-independent nodes of the DAC servo, the preamplifier and the latch are held at their own voltages through 1 milliohm, as the tuning bench holds the servo. None of them carries signal that reaches R, and the bench trim_holds shows the rejection at five codes and both carriers moving by 0.00006 dB at slow_hot with the holds. Tune then took 39 to 74 s over the corners on an earlier machine, with the same codes and figures, and takes 112 s at tt on the machine of the README's run times, still over its budget there.
 
-21. Rejection fell with TX level at slow_hot
---------------------------------------------
+21. Rejection falls with TX level at slow_hot (open on the extracted core)
+--------------------------------------------------------------------------
 
 The linearity bench took the codes of the AC trim search and measured the rejection in a 5 ps transient at -20 and at -6 dBm, with 24 ns to settle before an 8-cycle window. At slow_hot the rejection at 915 MHz fell from 69.6 to 64.4 dB, and at 866 MHz by 0.57 dB, so the row read -5.28 dB against a limit of -3 dB (first attempt, schematic, signoff run). That window opened before the switch-node ties had settled.
 
 The bench now runs the carrier for five time constants of the slowest off tie (960 ns with bit 7 off) at a 100 ps step, and starts each 5 ps window from the settled DC of the bank's switch nodes and the common-gate bias. It was checked once against one run of 1 us at 5 ps (slow_hot, 915 MHz, -6 dBm, codes 101 and 162, schematic, 2160 s of CPU): 77.44 dB against 77.11 dB from the settled window and 76.80 dB from the old unsettled one. A 250 ps settling step with a looser truncation tolerance moved bit 7's node by 1.4 mV against 4.8 mV, so it was not taken.
 
 With the repairs of entry 23 in place the row reads -0.71 dB at slow_hot (second attempt, met): 56.18 to 55.48 dB at 866 MHz and 74.84 to 77.11 dB at 915 MHz (schematic). The old window on the present circuit gives 74.86 and 76.80 dB at 915 MHz, so most of the change came from the circuit, not the window. The only change between the two circuits on the balance side is the DAC, whose string source had -6 mV of margin at slow_hot, so the servo most likely let the tuning gates' DC follow the carrier. That cause is inferred and was not isolated by a run. The bench now takes about 900 s of CPU at slow_hot against a budget of 90 s (signoff/pending, ci-time).
+
+On the extracted core (CI run of the README) the same bench reads -9.98 dB at slow_hot (third run): 866 MHz falls from 72.12 to 62.14 dB at codes 123 and 142, and 915 MHz from 65.27 to 63.59 dB. The largest settled shift of an off switch node is 1.0 mV at 866 MHz and 1.6 mV at 915 MHz there, against 2.9 and 4.8 mV on the schematic, so the fall is not carried by the slow nodes' DC. The drawn bank adds about 0.37 fF of N-to-R coupling on each switch finger (entry 27), which makes each off switch a larger part of its bit's admittance, and an off switch that conducts on one half-wave of the carrier then moves the balance with the level. That is the likely cause, and no run has isolated it yet. A reverse bias on the off switch nodes, by returning each tie to the complement of its bit rather than to R, is the fix to try next.
+
+Settled diagnostic runs then looked for the element (linearity bench, slow_hot, one block changed in each, outside CI). The bench now also prints the balance change, how far below TX the residual VR/(Vemf/2) moves between the two levels at fixed codes, which does not depend on how deep the small-signal null happens to be. For the runs below, which came before that print, it was computed afterwards from their windows with the same fit. The runs are listed below, with the row's figure and the balance change at 866 and 915 MHz.
+
+- Ties returned to VDD, so that every off switch node sits 1.08 V above R (old bank): -12.32 dB, 866 MHz falling from 71.36 to 59.04 dB, balance change 60.2 and 69.5 dB. The off switches are not the cause.
+- Schematic bank, drawn tuning resistor and amplifier (old bank): -1.84 dB, balance change 64.4 and 73.8 dB.
+- Schematic tuning resistor, drawn bank and amplifier (old bank): -4.09 dB, balance change 66.7 and 79.8 dB.
+- All drawn, with the bank of entry 31 (the run of make cpu-times): -10.05 dB, 866 MHz falling from 70.19 to 60.14 dB, balance change 61.7 and 70.2 dB.
+- The triode pair replaced by an ideal conductance set by VG, drawn bank and amplifier: +0.06 dB, balance change 93.4 and 91.8 dB.
+
+The triode pair of the tuning resistor is therefore the element whose admittance moves with the carrier, and the drawn pair moves it more than the schematic one. In a deck of the tuning resistor alone at slow_hot (T driven at 866 MHz, R held at 0 V) the pair's conductance changes by 48 uS at 1.9 mS and by 72 uS at 2.3 mS between 22.4 and 224 mV peak. The short channel is the main part of it. A pair of 20 by 0.5 um changes by 3.4 uS at 2.2 mS in the same deck, and four 20 by 0.13 um devices in series by 5 to 12 uS.
+
+A fourth attempt lengthened the pair to 0.5 um (two devices of ten 1.9 um fingers, with the DAC's replica fingers and string-bottom device changed to match, and the DAC's segment trees widened from 2 to 8 um, because the longer pair puts the tuning window near mid-rail at slow_cold, where 2 um gates stepped 1.53 % at a segment edge). At 18 um the string top rose to 0.852 V at slow_hot and left the string source 46 mV of margin, so the devices were 19 um wide (0.825 V and 73 mV). The top of 0.93 V that the architecture's conductance budget allows would leave that source in triode. Every tuning, servo, null and cancel row held at the four corners, and the linearity row read -3.14 dB at slow_hot: 866 MHz fell from 73.58 to 70.43 dB, with a balance change of 80.8 and 77.6 dB. The rest is the DC of the tuning gates. Each device of the longer pair has about 80 fF of gate (measured on an 18 um device at typical), which the DAC's tap resistance of up to about 0.7 Mohm charges over hundreds of ns, so the carrier moves VG by a few mV that the window does not settle. Copies of the bench's window decks with VG and both gates started from their settled levels, run outside the bench, read +8.63 and -0.47 dB. The same gate slows the DAC (bench dac_step, four corners). At the strobe a one-code step keeps 13 to 28 % of its size, against 0.3 to 4.4 % on the present pair, and the fine search's probe pair keeps 25 % at slow_cold against 1.4 %. The longer pair was therefore not taken. It needs a buffered DAC output first, and the tuning gates then belong in the bench's list of slow nodes. The row stays open in signoff/pending with its four records.
 
 22. First sample after reset keeps the hold's start
 ---------------------------------------------------
@@ -135,16 +149,35 @@ The whole transient at tt was run at a 100 ps maximum step beside the 50 ps benc
 26. RX replica source and the stretch gain
 ------------------------------------------
 
-The gate-bias replica's PMOS source shared its mirror gate with the bleed, whose overdrive left it 0.11 V under the gate bias at 1.08 V (-62 mV of margin at slow_hot). It now has its own low-overdrive reference (XMB2 into the diode XMP2, both 8 by 4 um over 0.5 um), the common-gate device is 64 um wide to lower its Vgs, and the replica's rppd is shorter, so the sink's drain stays near 0.25 V at slow_hot. The enable switch is 16 um wide, so it stays a switch at slow_cold. Every RX device keeps 61 mV or more at all four corners.
+The gate-bias replica's PMOS source shared its mirror gate with the bleed, whose overdrive left it 0.11 V under the gate bias at 1.08 V (-62 mV of margin at slow_hot). It now has its own low-overdrive reference (XMB2 into the diode XMP2, which is 32 um wide over 0.5 um), the common-gate device is 64 um wide to lower its Vgs, and the replica's rppd is shorter, so the sink's drain stays near 0.25 V at slow_hot. The enable switch is 16 um wide, so it stays a switch at slow_cold. Every RX device keeps 61 mV or more at all four corners.
 
-The stretch row asks for 7 dB of gain. The load was raised to 1.5 kohm with the bleed at 62 fingers, so the drain stays at 0.640 V at slow_hot with 202 mV of margin on the common-gate device, and BP and BN got 2 pF of decoupling each, because the bleed's and the sink's Cgd moved their own gates. The coupling capacitor is now two MIMs of 7.5 pF, because the kit allows one MIM at most 75 um square, so the old 9.8 pF in one piece could not have been drawn. On the schematic the gain is 7.23 to 7.58 dB over the corners, with tx_loss 3.06 to 3.08 dB. On the extracted amplifier about 0.45 dB is lost to about 35 fF on the source and 37 fF on the drain, and the drawn bank puts 1.6 pF more on R (entry 27), so the stretch row is not reached on the extracted core (README, results).
+The stretch row asks for 7 dB of gain. The load was raised to 1.5 kohm with the bleed at 62 fingers, so the drain stays at 0.640 V at slow_hot with 202 mV of margin on the common-gate device, and BP and BN got 2 pF of decoupling each, because the bleed's and the sink's Cgd moved their own gates. The coupling capacitor is now two MIMs of 7.5 pF, because the kit allows one MIM at most 75 um square, so the old 9.8 pF in one piece could not have been drawn. On the schematic the gain is 7.23 to 7.58 dB over the corners, with tx_loss 3.06 to 3.08 dB. On the extracted amplifier about 0.45 dB is lost to about 35 fF on the source and 37 fF on the drain, and the drawn bank puts 1.6 pF more on R (entry 27), so on the extracted core the gain is 5.85 to 6.32 dB over the corners and the stretch row is not reached (README, results). The row's limit of 4 dB holds with 1.85 dB to spare.
 
 27. Cap bank ratio and R loading after extraction
 -------------------------------------------------
 
-The drawn bank passes capbank_min with 1.786 pF against 1.8 pF at tt. The kit's nmos PCell puts about 0.37 fF of N-to-R coupling on each switch finger through its own source and drain strips, and the unit wiring adds about 0.09 fF, so the large bits lose ratio (bit 7 steps 0.912 times bit 0's step per unit, against 0.963 on the schematic), and the worst step is -1.28 LSB at 191 to 192, which is not monotonic. Three wirings were measured. Shields that keep c_min under 1.8 pF also put about 2 pF more on R at full code, and each pF of switch-node capacitance to VSS lowers c_min by only about 0.04 pF. The one drawn (one shielded slot a bit) has 2.29 pF on R at code 255 against 0.69 pF on the schematic. The trim search steps over it, because it compares the rejection of neighbouring codes. Its effect on the calibration is for the model to show. A lighter bank needs a smaller fixed part or less switch coupling, which is left for a later revision.
+The drawn bank first passed capbank_min with 1.786 pF against 1.8 pF at tt. The kit's nmos PCell puts about 0.37 fF of N-to-R coupling on each switch finger through its own source and drain strips, and the unit wiring adds about 0.09 fF, so the large bits lose ratio (bit 7 steps 0.912 times bit 0's step per unit, against 0.963 on the schematic), and the worst step is -1.28 LSB at 191 to 192, which is not monotonic. Three wirings were measured. Shields that keep c_min under 1.8 pF also put about 2 pF more on R at full code, and each pF of switch-node capacitance to VSS lowers c_min by only about 0.04 pF. The one drawn (one shielded slot a bit) had 2.29 pF on R at code 255 against 0.69 pF on the schematic, and has 2.24 pF with the switches of entry 31. The trim search steps over it, because it compares the rejection of neighbouring codes. Its effect on the calibration is for the model to show. A lighter bank needs a smaller fixed part or less switch coupling, which is left for a later revision.
 
 28. Tuning shunt off the drawing grid
 -------------------------------------
 
 The fixed rppd of the tuning resistor was 4.063 um long, and the PCell draws its body to that length, so one end was 3 nm off the 5 nm grid and DRC reported eight off-grid groups. The length is now 4.065 um, 0.28 ohm more on 560 ohm, which moves the largest conductance step from 0.61201 to 0.61217 % at tt.
+
+29. Extracted fingers double the transient
+------------------------------------------
+
+Magic extracts every finger of the drawn blocks as its own device, so the bank's eight switches became 255 devices and the amplifier's twelve became 205, and in the first signoff run with the drawn blocks every whole transient had used about 29 minutes of CPU when the bench's 30-minute limit stopped it, beside seven other runs. On the schematic the run takes 1067 s at tt alone. The limit is now 60 minutes. Joining each set of parallel fingers into one device of ng fingers, with widths and junction areas summed, brought the device count back, but moved capbank_min from 1.786 to 1.732 pF and rx_match from 12.52 to 13.00 dB at tt, because the PSP model does not treat ng fingers exactly as separate ones. That netlist was not taken, and the benches simulate Magic's own (signoff/pending, ci-time).
+
+30. Two offset samples stopped at the strobe
+--------------------------------------------
+
+After the preamplifier changes of entry 23, samples 10 and 12 of the offset bench stopped with 'timestep too small' at the strobe, on the detector's bias node, which an ideal current source fed. The bias sources of the bench now have the 10 Mohm output resistance of the furl_bias mirror, as the tuning bench already gives its source, and all 16 samples run. The residual offset is 62.2 uV sigma at tt against 34.4 uV before the changes (row limit 150 uV, schematic). Which of the changes raised it was not run apart.
+
+31. Drawn blocks extracted finger by finger
+-------------------------------------------
+
+After entry 29 the drawn blocks were redrawn with fewer and wider fingers, and the schematics now give each device as drawn. The bank's switches keep 3.6 um of width a unit, in 14.4 um fingers for bits 2 to 7 and one finger of 7.2 and 3.6 um for bits 1 and 0, so the bank extracts as 65 switch devices in place of 255. Wider fingers first made the worst code step worse (-1.32 LSB at 127 to 128), because bits 2 to 5 gained junction on N per unit. The outer strips of bits 3 to 6 now face R and those of bit 7 face N, and each 14.4 um strip is fed from both ends, because one end alone adds about a quarter to the finger's on-resistance, which a capacitance-only extraction does not show. The worst step is now -1.22 LSB at 191 to 192, and c_min is 1.785 pF (capbank bench, tt, extracted).
+
+The RX amplifier extracts as 157 devices in place of 205. The bleed is 31 fingers of 8 um from a reference leg at twice the reference current, and the common-gate device, the replica source and its diode use 8 um fingers. The sink stays 100 fingers of 2 um, because its ratio to the 2 um reference finger is 100 and the reference current is fixed. Two ways round that were simulated and not drawn. Stacked references gave 7 to 19 % more sink current over the corners, and a second mirror stage put the sink 16 % high at tt and lowered the drain by 0.24 V. While the amplifier was redrawn, DRC found four Metal2 width errors where the reference wires changed direction, and LVS found BP joined to BN on Metal3, where BP's run to its decoupling MIM crossed BN's riser. BP now runs on Metal4.
+
+A 100 ns slice of the whole transient (bench slice, tt) took about 42 s of CPU before and 27.5 s after the bank's change, in runs made back to back, and the amplifier's change saved about 4 % more.

@@ -21,44 +21,44 @@ left out of the table. The counts at each corner are listed below.
      - off
    * - tt
      - AZ
-     - 241
-     - 33
-     - 569
+     - 195
+     - 31
+     - 379
    * - tt
      - amp
-     - 241
-     - 34
-     - 568
+     - 195
+     - 32
+     - 378
    * - slow_hot
      - AZ
-     - 241
-     - 27
-     - 575
+     - 195
+     - 25
+     - 385
    * - slow_hot
      - amp
-     - 241
-     - 28
-     - 574
+     - 195
+     - 26
+     - 384
    * - slow_cold
      - AZ
-     - 241
+     - 195
+     - 20
+     - 390
+   * - slow_cold
+     - amp
+     - 195
      - 22
-     - 580
-   * - slow_cold
-     - amp
-     - 241
-     - 24
-     - 578
+     - 388
    * - fast_cold
      - AZ
-     - 241
-     - 44
-     - 558
+     - 195
+     - 57
+     - 353
    * - fast_cold
      - amp
-     - 241
-     - 34
-     - 568
+     - 195
+     - 57
+     - 353
 
 The margin of every active device, in mV, is listed below. A negative margin means triode.
 
@@ -74,906 +74,6 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - slow_cold amp
      - fast_cold AZ
      - fast_cold amp
-   * - xrx.x100
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x102
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x104
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x107
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x108
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x109
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x110
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x115
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x116
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x118
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x12
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x122
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x126
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x129
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x13
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x130
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x131
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x133
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x134
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x135
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x136
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x139
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x14
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x140
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x141
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x146
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x15
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x151
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x152
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x154
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x155
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x158
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x16
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x162
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x163
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x166
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x168
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x169
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x17
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x170
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x172
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x174
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x175
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x176
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x179
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x18
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x182
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x185
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x189
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x19
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x192
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x195
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x198
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x199
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x20
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x200
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x201
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x202
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x204
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x205
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x206
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x207
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x208
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x211
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x24
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x25
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x32
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x34
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x37
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x40
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x43
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x44
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x45
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x46
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x47
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x48
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x50
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x53
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x54
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x58
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x6
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x61
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x67
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x69
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x7
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x70
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x72
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x73
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x75
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x78
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x79
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x82
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x83
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x86
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x92
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x93
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x96
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x97
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x98
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
-   * - xrx.x99
-     - 110
-     - 110
-     - 61
-     - 61
-     - 96
-     - 96
-     - 153
-     - 153
    * - xdac.xmp4
      - 234
      - 234
@@ -983,78 +83,942 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 108
      - 391
      - 391
-   * - xrx.x114
+   * - xrx.x103
      - 220
      - 220
      - 73
      - 73
-     - 99
-     - 99
+     - 100
+     - 100
      - 361
      - 361
+   * - xrx.x104
+     - 220
+     - 220
+     - 73
+     - 73
+     - 100
+     - 100
+     - 361
+     - 361
+   * - xrx.x127
+     - 220
+     - 220
+     - 73
+     - 73
+     - 100
+     - 100
+     - 361
+     - 361
+   * - xrx.x129
+     - 220
+     - 220
+     - 73
+     - 73
+     - 100
+     - 100
+     - 361
+     - 361
+   * - xrx.x1
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x10
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x100
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x101
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x102
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x108
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x109
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x11
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x112
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x116
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x118
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x119
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x12
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x120
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x122
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x123
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x124
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x125
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x126
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x13
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x130
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x133
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x134
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x136
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x140
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x141
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x142
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x143
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x144
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x146
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x147
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x149
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x15
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x150
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x155
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x156
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x159
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
    * - xrx.x161
-     - 220
-     - 220
-     - 73
-     - 73
-     - 99
-     - 99
-     - 361
-     - 361
-   * - xrx.x188
-     - 220
-     - 220
-     - 73
-     - 73
-     - 99
-     - 99
-     - 361
-     - 361
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x162
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x163
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x18
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x19
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x2
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x21
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x22
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x24
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x25
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x27
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
    * - xrx.x28
-     - 220
-     - 220
-     - 73
-     - 73
-     - 99
-     - 99
-     - 361
-     - 361
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x31
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x32
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
    * - xrx.x33
-     - 220
-     - 220
-     - 73
-     - 73
-     - 99
-     - 99
-     - 361
-     - 361
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x35
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x37
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x4
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x40
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x41
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x42
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x43
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x44
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x46
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x47
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
    * - xrx.x5
-     - 220
-     - 220
-     - 73
-     - 73
-     - 99
-     - 99
-     - 361
-     - 361
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x50
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x51
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x55
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
    * - xrx.x57
-     - 220
-     - 220
-     - 73
-     - 73
-     - 99
-     - 99
-     - 361
-     - 361
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x58
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x59
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x60
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x61
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x62
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x63
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x64
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x65
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x67
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x69
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x7
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x70
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x71
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x74
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x75
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x76
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x77
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x78
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x79
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x8
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x80
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x81
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x82
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
    * - xrx.x87
-     - 220
-     - 220
-     - 73
-     - 73
-     - 99
-     - 99
-     - 361
-     - 361
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x91
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x92
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x93
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x94
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x95
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x96
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x97
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x98
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
+   * - xrx.x99
+     - 123
+     - 123
+     - 75
+     - 75
+     - 109
+     - 109
+     - 166
+     - 166
    * - xdac.xmb
      - 139
      - 139
@@ -1118,564 +1082,6 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 284
      - 184
      - 231
-   * - xrx.x0
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x1
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x10
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x101
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x105
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x106
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x111
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x112
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x120
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x127
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x128
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x132
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x137
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x138
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x142
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x143
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x144
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x148
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x150
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x156
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x159
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x160
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x164
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x165
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x167
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x171
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x173
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x183
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x184
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x190
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x191
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x194
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x196
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x209
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x21
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x210
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x26
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x27
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x29
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x3
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x30
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x31
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x35
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x36
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x38
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x51
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x52
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x55
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x56
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x59
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x63
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x65
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x68
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x76
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x8
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x80
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x81
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x84
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x85
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x88
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x9
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
-   * - xrx.x95
-     - 183
-     - 183
-     - 219
-     - 219
-     - 226
-     - 226
-     - 148
-     - 148
    * - xpre.xmb1
      - 179
      - 179
@@ -1712,6 +1118,357 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 284
      - 204
      - 204
+   * - xrx.x106
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x110
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x111
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x113
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x114
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x131
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x135
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x137
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x138
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x14
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x151
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x157
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x158
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x16
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x160
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x29
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x30
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x34
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x36
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x38
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x48
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x52
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x53
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x6
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x68
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x72
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x84
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x85
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x88
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x89
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x9
+     - 194
+     - 194
+     - 233
+     - 233
+     - 240
+     - 240
+     - 159
+     - 159
+   * - xrx.x105
+     - 356
+     - 356
+     - 173
+     - 173
+     - 299
+     - 299
+     - 527
+     - 527
+   * - xrx.x139
+     - 356
+     - 356
+     - 173
+     - 173
+     - 299
+     - 299
+     - 527
+     - 527
+   * - xrx.x145
+     - 356
+     - 356
+     - 173
+     - 173
+     - 299
+     - 299
+     - 527
+     - 527
+   * - xrx.x17
+     - 356
+     - 356
+     - 173
+     - 173
+     - 299
+     - 299
+     - 527
+     - 527
+   * - xrx.x26
+     - 356
+     - 356
+     - 173
+     - 173
+     - 299
+     - 299
+     - 527
+     - 527
+   * - xrx.x54
+     - 356
+     - 356
+     - 173
+     - 173
+     - 299
+     - 299
+     - 527
+     - 527
+   * - xrx.x56
+     - 356
+     - 356
+     - 173
+     - 173
+     - 299
+     - 299
+     - 527
+     - 527
+   * - xrx.x90
+     - 356
+     - 356
+     - 173
+     - 173
+     - 299
+     - 299
+     - 527
+     - 527
    * - xdac.xmb0
      - 200
      - 200
@@ -1775,150 +1532,6 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 304
      - 224
      - 224
-   * - xrx.x103
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x124
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x145
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x147
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x149
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x180
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x193
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x197
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x22
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x39
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x41
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x42
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x74
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x77
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x90
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
-   * - xrx.x91
-     - 383
-     - 383
-     - 202
-     - 202
-     - 328
-     - 328
-     - 552
-     - 552
    * - xdac.xmt
      - 242
      - 242
@@ -1928,7 +1541,7 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 381
      - 258
      - 258
-   * - xrx.x203
+   * - xrx.x148
      - 243
      - 243
      - 225
@@ -1946,78 +1559,42 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 294
      - 618
      - 618
-   * - xrx.x113
-     - 276
-     - 276
-     - 239
-     - 239
-     - 374
-     - 374
-     - 288
-     - 288
-   * - xrx.x186
-     - 276
-     - 276
-     - 239
-     - 239
-     - 374
-     - 374
-     - 288
-     - 288
-   * - xrx.x187
-     - 276
-     - 276
-     - 239
-     - 239
-     - 374
-     - 374
-     - 288
-     - 288
-   * - xrx.x2
-     - 276
-     - 276
-     - 239
-     - 239
-     - 374
-     - 374
-     - 288
-     - 288
-   * - xrx.x60
-     - 276
-     - 276
-     - 239
-     - 239
-     - 374
-     - 374
-     - 288
-     - 288
-   * - xrx.x62
-     - 276
-     - 276
-     - 239
-     - 239
-     - 374
-     - 374
-     - 288
-     - 288
-   * - xrx.x89
-     - 276
-     - 276
-     - 239
-     - 239
-     - 374
-     - 374
-     - 288
-     - 288
-   * - xrx.x94
-     - 276
-     - 276
-     - 239
-     - 239
-     - 374
-     - 374
-     - 288
-     - 288
+   * - xrx.x107
+     - 277
+     - 277
+     - 240
+     - 240
+     - 375
+     - 375
+     - 290
+     - 290
+   * - xrx.x128
+     - 277
+     - 277
+     - 240
+     - 240
+     - 375
+     - 375
+     - 290
+     - 290
+   * - xrx.x132
+     - 277
+     - 277
+     - 240
+     - 240
+     - 375
+     - 375
+     - 290
+     - 290
+   * - xrx.x154
+     - 277
+     - 277
+     - 240
+     - 240
+     - 375
+     - 375
+     - 290
+     - 290
    * - xpre.xn1a
      - 352
      - 350
@@ -2081,15 +1658,33 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 396
      - 372
      - 420
-   * - xrx.x64
-     - 353
-     - 353
-     - 333
-     - 333
-     - 434
-     - 434
-     - 352
-     - 352
+   * - xrx.x117
+     - 491
+     - 491
+     - 334
+     - 334
+     - 361
+     - 361
+     - 657
+     - 657
+   * - xrx.x153
+     - 491
+     - 491
+     - 334
+     - 334
+     - 361
+     - 361
+     - 657
+     - 657
+   * - xrx.x66
+     - 354
+     - 354
+     - 334
+     - 334
+     - 435
+     - 435
+     - 354
+     - 354
    * - xdac.xmp1
      - 458
      - 458
@@ -2099,15 +1694,6 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 342
      - 592
      - 592
-   * - xrx.x157
-     - 494
-     - 494
-     - 337
-     - 337
-     - 363
-     - 363
-     - 660
-     - 660
    * - xbias.xmp0
      - 363
      - 363
@@ -2129,10 +1715,10 @@ The margin of every active device, in mV, is listed below. A negative margin mea
    * - xbias.xmp1
      - 567
      - 567
-     - 397
-     - 397
-     - 402
-     - 402
+     - 398
+     - 398
+     - 406
+     - 406
      - 735
      - 735
    * - xdac.xmb1
@@ -2162,7 +1748,7 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 427
      - 739
      - 739
-   * - xrx.x125
+   * - xrx.x45
      - 449
      - 449
      - 450
@@ -2189,15 +1775,15 @@ The margin of every active device, in mV, is listed below. A negative margin mea
      - 493
      - 797
      - 797
-   * - xrx.x178
-     - 641
-     - 641
-     - 502
-     - 502
-     - 481
-     - 481
-     - 794
-     - 794
+   * - xrx.x3
+     - 639
+     - 639
+     - 500
+     - 500
+     - 480
+     - 480
+     - 792
+     - 792
    * - xdet.xmf1
      - 664
      - 664

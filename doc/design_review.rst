@@ -115,11 +115,11 @@ The findings of the review and the second reading are listed below.
      - logic bench case with START held past DONE
      - run in CI
    * - R4
-     - The first sample after reset keeps 10 to 24 mV of the hold's start, because the detector follower pulls its output and the hold down with its 5 uA sink only. A later sample in which the detector falls should keep part of the step in the same way (not run yet).
-     - minor
-     - Not changed. The error only makes the first compare of the coarse cap phase (cap 16 against cap 0) read a larger fall, and that compare falls at every corner, because the trimmed cap codes lie between 101 and 190 (tune bench). A hold that starts low, as after power-up or a finished calibration, is charged by the follower's source side within the sample. The search_fall figure includes the error at every corner.
-     - two runs of the search deck to 1.3 us from two start states of the hold (section 4); trimmed codes of the tune bench at four corners
-     - schematic, tt, run outside CI; later samples not measured
+     - The first sample after reset keeps part of the hold's start. From a start above the detector it kept 10 to 24 mV (tt), because the follower pulls its output and the hold down with its 5 uA sink only. From a start below, at slow_cold, the 0.6 um sample switch left 18 to 20 mV, and the first compare read a rise, so the search stopped after one step (doc/failures.rst, entry 32). A later sample in which the detector falls should keep part of the step in the same way (not run yet).
+     - serious
+     - Open. A 2.4 um switch left 5 mV from a low start and the search took four steps, but it raised comparator_noise at the ff, 1.32 V, -40 C crossing to 115.4 uV rms, so it was not taken. The search rows at slow_cold are listed in signoff/pending.
+     - search bench at four corners, whose slow_cold operating point falls back to a transient one and starts the hold at 0.20 V; copies of the search deck with the hold forced low; two runs of the search deck to 1.3 us from two start states of the hold (section 4)
+     - search bench run in CI on the extracted core, missed at slow_cold; the forced runs outside CI at slow_cold; the 1.3 us runs on the schematic at tt, outside CI
    * - R5
      - The bank's unit wiring (0.2 um Metal3 bit lines and Metal4 column lines) adds series resistance that the capacitance-only extraction leaves out. An estimate from the drawn widths and lengths at 88 mohm a square gives about 0.85 mS at 915 MHz for bit 7 alone, against 0.08 to 0.12 mS for the switches at the null in the conductance budget.
      - major
@@ -210,9 +210,9 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
    * - C2
      - The whole transient took 18 to 37 minutes of CPU a corner, and CI would pass 120 minutes on a 2-core machine.
      - serious
-     - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), and predict the null from three points of the complex residual (entry 24), which brought tune from 112 to 43 s at tt. The hold bench runs its droop on 4 ns steps (10 s). Still open: the whole transient (step held near 48 ps by truncation error, entry 25, and about twice as many devices once the drawn blocks are extracted finger by finger, entry 29) and the linearity bench, whose windows now start from settled runs (C10). The main signoff run of the CI run in the README took 193.2 core-minutes.
+     - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), and predict the null from three points of the complex residual (entry 24), which brought tune from 112 to 34 s at tt. The hold bench runs its droop on 4 ns steps. The drawn blocks were redrawn with fewer and wider fingers, which brought the whole transient on the extracted core from more than 1700 s to 913 s at tt (entries 29 and 31). Still over their own budgets: the whole transient (step held near 48 ps by truncation error, entry 25) and the linearity bench (825 s, most of it in its settling runs).
      - CPU time of each bench at typical in the README (make cpu-times); core-minutes of CI
-     - CI run in a fresh clone: over the 160 core-minutes (README, section 7); open in signoff/pending
+     - CI run in a fresh clone: CI_CORE_MINUTES core-minutes, inside the 160 (README, section 7); two runs over their own budgets, open in signoff/pending
    * - C3
      - Rejection falls 5.3 dB from -20 to -6 dBm at slow_hot.
      - serious

@@ -181,3 +181,10 @@ After entry 29 the drawn blocks were redrawn with fewer and wider fingers, and t
 The RX amplifier extracts as 157 devices in place of 205. The bleed is 31 fingers of 8 um from a reference leg at twice the reference current, and the common-gate device, the replica source and its diode use 8 um fingers. The sink stays 100 fingers of 2 um, because its ratio to the 2 um reference finger is 100 and the reference current is fixed. Two ways round that were simulated and not drawn. Stacked references gave 7 to 19 % more sink current over the corners, and a second mirror stage put the sink 16 % high at tt and lowered the drain by 0.24 V. While the amplifier was redrawn, DRC found four Metal2 width errors where the reference wires changed direction, and LVS found BP joined to BN on Metal3, where BP's run to its decoupling MIM crossed BN's riser. BP now runs on Metal4.
 
 A 100 ns slice of the whole transient (bench slice, tt) took about 42 s of CPU before and 27.5 s after the bank's change, in runs made back to back, and the amplifier's change saved about 4 % more.
+
+32. First compare lost to a low hold start at slow_cold
+-------------------------------------------------------
+
+The CI run with the drawn blocks of entry 31 failed search_fall and search_steps at slow_cold. The search took one step and gave no fourth strobe. With the redrawn amplifier the operating point of the whole transient at slow_cold failed gmin and source stepping again (entry 19) and fell back to a transient one, which left the floating hold at 0.20 V, well under the detector's 0.37 V. A copy of the search deck that wrote the detector, hold and control waveforms showed the rest. The 0.6 um sample switch, at 1.08 V and -40 C, still left the hold 10 mV under the detector as SAMPLE fell, and 18 mV under its recovered output (0.3527 against 0.3716 V). The first compare (cap 16 against cap 0) then read the 15 mV fall as a rise. The same deck with the amplifier of the earlier drawing converged and took four steps (85.6 mV), and so did the one with the schematic tuning resistor (87.4 mV), because their hold started high. Design review finding R4 had held that a hold starting low is charged within the sample, and at slow_cold that was wrong.
+
+A sample switch of 2.4 um with a 1.2 um dummy was tried. From a hold forced to about 0.2 V at the start (copies of the search deck to 1.8 us at slow_cold, outside CI) it left 5 mV against 20 mV for the 0.6 um switch, and the first compare read the fall. The 5 mV that remains is the detector's own recovery from the charge that the hold takes. The search then took four steps at every corner. But the wider switch lowered the preamplifier's stage-1 gain at the ff, 1.32 V, -40 C crossing with wcs passives from 13.2 to 9.3, and comparator_noise there rose from 66.4 to 115.4 uV rms against 100 (comparator bench). The cause of that was not found in this stop, so the switch was not taken. The two search rows stay open at slow_cold in signoff/pending, and the fix waits for a sample path that settles from either side without loading the preamplifier.

@@ -3,7 +3,7 @@ furl-null datasheet
 
 furl-null cancels the transmit carrier that leaks into the receiver of a single-antenna UHF RFID reader. The off-chip autotransformer carries the antenna on its centre tap, and a balance network across its winding (a binary cap bank and a tuning resistor set by a servoed DAC) nulls the carrier at the RX end. A common-gate amplifier terminates the RX end and drives the mixer. After reset, a search state machine trims the cap and DAC codes by comparing held and live detector outputs, and raises DONE.
 
-This first release is judged on the schematic only. No block is drawn yet, the calibration model is not written, and the rows that need them are open (section 5).
+The cap bank, the tuning resistor and the RX amplifier are drawn, and every bench that holds them simulates them extracted. The calibration model is not written, and the rows that need it are open (section 5).
 
 1. Pins
 -------
@@ -101,157 +101,182 @@ START (a synchronised rising edge) clears the codes to cap 0 and DAC 128. A coar
 4. Performance
 --------------
 
-The figures below come from `signoff run signoff/furl.toml` on the schematic at the four corners of section 2, with the specification's limits. The typical column is tt, and the worst corner is the one nearest its limit. No figure comes from an extracted layout or from the model yet.
+The figures below come from `signoff run signoff/furl.toml` at the four corners of section 2, in the CI run of the README, with the specification's limits. The source column says whether the bench simulates the extracted core (the cap bank, the tuning resistor and the RX amplifier from their layouts, the other blocks from their schematics) or the schematic alone. The typical column is tt, and the worst corner is the one nearest its limit. search_fall has no figure at slow_cold, where the search stopped after one step, so its figures at the other corners are read from the run's logs. No figure comes from the model yet.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - bench
+     - source
      - typical
      - worst corner
      - limit
      - status
    * - null_low (MHz)
      - null
-     - 757.3
-     - 794.8 (fast_cold)
+     - extracted core
+     - 748.3
+     - 784.4 (fast_cold)
      - ≤ 825
      - met
    * - null_high (MHz)
      - null
-     - 1215
-     - 1170 (slow_cold)
+     - extracted core
+     - 1195
+     - 1151 (slow_cold)
      - ≥ 985
      - met
    * - gain (dB)
      - gain
-     - 6.136
-     - 6.066 (fast_cold)
+     - extracted core
+     - 6.317
+     - 6.025 (slow_hot)
      - ≥ 4
      - met
    * - tx_loss (dB)
      - txloss
-     - 3.064
-     - 3.098 (fast_cold)
+     - extracted core
+     - 3.243
+     - 3.297 (slow_cold)
      - ≤ 4.5
      - met
    * - linearity (dB)
      - linearity
-     -
-     - -5.281 (slow_hot)
+     - extracted core
+     - 
+     - -10.05 (slow_hot)
      - ≥ -3
      - missed
    * - supply_current (mA)
      - search
-     - 1.23
-     - 1.23 (tt)
+     - extracted core
+     - 1.228
+     - 1.228 (tt)
      - ≤ 2
      - met
    * - search_fall (mV)
      - search
-     - 52.93
-     - 39.96 (fast_cold)
+     - extracted core
+     - 72.67
+     - no figure (slow_cold), 54.47 (fast_cold) of the other three
      - ≥ 1
-     - met
+     - missed
    * - search_steps (steps)
      - search
+     - extracted core
      - 4
-     - 4 (tt)
+     - 1 (slow_cold)
      - ≥ 4
-     - met
+     - missed
    * - cancel_tt (dB)
      - tune
-     - 59.47
-     - 59.47 (tt)
+     - extracted core
+     - 71.52
+     - 71.52 (tt)
      - ≥ 40
      - met
    * - cancel (dB)
      - tune
-     - 59.47
-     - 55.5 (slow_hot)
+     - extracted core
+     - 71.52
+     - 61.01 (fast_cold)
      - ≥ 40
      - met
    * - capbank_min (pF)
      - capbank
-     - 1.719
-     - 1.719 (tt)
+     - extracted core
+     - 1.785
+     - 1.785 (tt)
      - ≤ 1.8
      - met
    * - capbank_max (pF)
      - capbank
-     - 4.896
-     - 4.896 (tt)
+     - extracted core
+     - 5.02
+     - 5.02 (tt)
      - ≥ 4.8
      - met
    * - tuning_low (ohm)
      - tuning
-     - 211.5
-     - 236.8 (slow_hot)
+     - extracted core
+     - 209.3
+     - 234.4 (slow_hot)
      - ≤ 258.75
      - met
    * - tuning_high (ohm)
      - tuning
+     - extracted core
      - 556.1
-     - 500.8 (fast_cold)
+     - 500.9 (fast_cold)
      - ≥ 431.25
      - met
    * - tuning_step (%)
      - tuning
-     - 0.612
-     - 0.7116 (slow_cold)
+     - extracted core
+     - 0.6179
+     - 0.7149 (slow_cold)
      - ≤ 1
      - met
    * - rx_match (dB)
      - match
-     - 13.49
-     - 12.07 (fast_cold)
+     - extracted core
+     - 12.35
+     - 11.56 (fast_cold)
      - ≥ 10
      - met
    * - hold_cap (pF)
      - hold
-     - 3.185
-     - 2.89 (fast_cold)
+     - schematic
+     - 3.187
+     - 2.886 (fast_cold)
      - ≥ 2.5
      - met
    * - comparator_noise (uV rms)
      - comparator
-     - 53.46
-     - 62.25 (slow_hot)
+     - schematic
+     - 61.41
+     - 70.33 (slow_hot)
      - ≤ 100
      - met
    * - comparator_offset (uV sigma, 16 samples)
      - offset
-     - 34.35
-     - 34.35 (tt)
+     - schematic
+     - 62.18
+     - 62.18 (tt)
      - ≤ 150
      - met
    * - servo_stability (deg)
      - servo
-     - 77.4
-     - 76.26 (fast_cold)
+     - extracted core
+     - 77.13
+     - 75.85 (fast_cold)
      - ≥ 45
      - met
    * - logic_bench (failures)
      - logic
+     - RTL
      - 0
      - 0 (tt)
      - ≤ 0
      - met
    * - logic_reset (outputs)
      - reset
+     - RTL
      - 0
      - 0 (tt)
      - ≤ 0
      - met
    * - gain_stretch (dB)
      - gain
-     - 6.136
-     - 6.066 (fast_cold)
+     - extracted core
+     - 6.317
+     - 6.025 (slow_hot)
      - ≥ 7
      - missed (stretch)
+
 
 5. Open items
 -------------
 
-Every item still open is listed in signoff/pending with its reason. The rejection, calibration and agreement rows wait for the model, the slack and routing rows for the flow script, and the extracted rows for the drawn core.
+Every item still open is listed in signoff/pending with its reason. The rejection, calibration and agreement rows wait for the model, and the slack and routing rows for the flow script. The linearity row misses at slow_hot, because the tuning resistor's triode pair moves its conductance with the carrier. At slow_cold the search stops after one step when the hold starts below the detector, because the sample switch leaves the first sample short. The bank's wire resistance, which the capacitance-only extraction leaves out, has not been simulated.

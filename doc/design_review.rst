@@ -89,7 +89,7 @@ The findings of the review and the second reading are listed below.
      - minor
      - Bank designed for 1.70 and 4.90 pF.
      - capbank rows on the extracted bank
-     - extracted in CI (capbank_min 1.786 pF in signoff/furl_capbank.toml)
+     - extracted in CI (capbank_min 1.785 pF in signoff/furl_capbank.toml)
    * - N1
      - The linearity figure was read as never able to fail.
      - not taken
@@ -206,13 +206,13 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
      - serious
      - AZ in cycles 1 to 3 of a slot, cycle 4 to amplify, STROBE in cycle 5 (doc/failures.rst, entry 17).
      - search_fall and search_steps at four corners; logic bench assertion on the phase order; offset bench with the same phase timing
-     - search at four corners and logic bench: run in CI; settling bench (make settling) at four corners, schematic: for 100 uV at the preamplifier the output at the strobe is within 0.2 to 1.9 uV of its settled value, against 51 to 70 uV rms of comparator noise; for 1 mV within 3.8 to 19 uV (1.8 % of the input at slow_hot), part of it the gain's change with the input
+     - search at four corners and logic bench: run in CI, the search met at three corners and missed at slow_cold through R4; settling bench (make settling) at four corners, schematic: for 100 uV at the preamplifier the output at the strobe is within 0.2 to 1.9 uV of its settled value, against 51 to 70 uV rms of comparator noise; for 1 mV within 3.8 to 19 uV (1.8 % of the input at slow_hot), part of it the gain's change with the input
    * - C2
      - The whole transient took 18 to 37 minutes of CPU a corner, and CI would pass 120 minutes on a 2-core machine.
      - serious
      - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), and predict the null from three points of the complex residual (entry 24), which brought tune from 112 to 34 s at tt. The hold bench runs its droop on 4 ns steps. The drawn blocks were redrawn with fewer and wider fingers, which brought the whole transient on the extracted core from more than 1700 s to 913 s at tt (entries 29 and 31). Still over their own budgets: the whole transient (step held near 48 ps by truncation error, entry 25) and the linearity bench (825 s, most of it in its settling runs).
      - CPU time of each bench at typical in the README (make cpu-times); core-minutes of CI
-     - CI run in a fresh clone: CI_CORE_MINUTES core-minutes, inside the 160 (README, section 7); two runs over their own budgets, open in signoff/pending
+     - CI run in a fresh clone: 82.5 core-minutes, inside the 160 (README, section 7); two runs over their own budgets, open in signoff/pending
    * - C3
      - Rejection falls 5.3 dB from -20 to -6 dBm at slow_hot.
      - serious

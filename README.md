@@ -2,7 +2,7 @@
 
 furl-null is a self-calibrating TX-leakage canceller for the single-antenna front end of a UHF RFID reader, on IHP SG13G2 at 1.2 V. The antenna sits on the centre tap of an off-chip autotransformer between the TX end T and the RX end R. A balance network across the winding (an 8-bit cap bank and a tuning resistor set by an 8-bit DAC) nulls the carrier at R, a common-gate amplifier terminates R and drives the mixer, and a detector, an auto-zeroed comparator and a search state machine trim the two codes at start-up. The specification asks for 40 dB of TX-to-RX rejection at 866 and 915 MHz after calibration.
 
-Only `signoff run` ending in SIGNOFF PASS is signed off. This first cut ends SIGNOFF OPEN, and every item still open is listed in `signoff/pending` with its figure and reason.
+Only `signoff run` ending in SIGNOFF PASS is signed off. The project ends SIGNOFF OPEN, and every item still open is listed in `signoff/pending` with its figure and reason.
 
 ## 1. Block diagram
 
@@ -28,45 +28,47 @@ The blocks and their connections are shown below. Each analog block is one hand-
 
 ## 2. Results
 
-Each figure below names the bench that made it. All come from the schematic (no block is drawn yet), from `signoff run signoff/furl.toml` over the four corners, and the limits are the specification's. The full table, with the least and greatest value of every row, is written to `build/signoff/furl/spec/table.md` by that run, and `doc/datasheet.rst` gives the same table with the operating conditions.
+Each figure below names the bench that made it and its source: the extracted core where the bench simulates a drawn block (the cap bank, the tuning resistor and the RX amplifier from Magic's extraction, the other blocks from their schematics), the schematic where it simulates none, and RTL for the logic. All come from `signoff run signoff/furl.toml` over the four corners in the CI run of section 7, and the limits are the specification's. No figure comes from the calibration model yet. The full table, with the least and greatest value of every row, is written to `build/signoff/furl/spec/table.md` by that run, and `doc/datasheet.rst` gives the same table with the operating conditions.
 
-| row | bench | tt | worst corner | limit | status |
-|---|---|---|---|---|---|
-| null_low (MHz) | null | 757.3 | 794.8 (fast_cold) | ≤ 825 | met |
-| null_high (MHz) | null | 1215 | 1170 (slow_cold) | ≥ 985 | met |
-| gain (dB) | gain | 6.136 | 6.066 (fast_cold) | ≥ 4 | met |
-| tx_loss (dB) | txloss | 3.064 | 3.098 (fast_cold) | ≤ 4.5 | met |
-| linearity (dB) | linearity |  | -5.281 (slow_hot) | ≥ -3 | missed |
-| supply_current (mA) | search | 1.23 | 1.23 (tt) | ≤ 2 | met |
-| search_fall (mV) | search | 52.93 | 39.96 (fast_cold) | ≥ 1 | met |
-| search_steps (steps) | search | 4 | 4 (tt) | ≥ 4 | met |
-| cancel_tt (dB) | tune | 59.47 | 59.47 (tt) | ≥ 40 | met |
-| cancel (dB) | tune | 59.47 | 55.5 (slow_hot) | ≥ 40 | met |
-| capbank_min (pF) | capbank | 1.719 | 1.719 (tt) | ≤ 1.8 | met |
-| capbank_max (pF) | capbank | 4.896 | 4.896 (tt) | ≥ 4.8 | met |
-| tuning_low (ohm) | tuning | 211.5 | 236.8 (slow_hot) | ≤ 258.75 | met |
-| tuning_high (ohm) | tuning | 556.1 | 500.8 (fast_cold) | ≥ 431.25 | met |
-| tuning_step (%) | tuning | 0.612 | 0.7116 (slow_cold) | ≤ 1 | met |
-| rx_match (dB) | match | 13.49 | 12.07 (fast_cold) | ≥ 10 | met |
-| hold_cap (pF) | hold | 3.185 | 2.89 (fast_cold) | ≥ 2.5 | met |
-| comparator_noise (uV rms) | comparator | 53.46 | 62.25 (slow_hot) | ≤ 100 | met |
-| comparator_offset (uV sigma, 16 samples) | offset | 34.35 | 34.35 (tt) | ≤ 150 | met |
-| servo_stability (deg) | servo | 77.4 | 76.26 (fast_cold) | ≥ 45 | met |
-| logic_bench (failures) | logic | 0 | 0 (tt) | ≤ 0 | met |
-| logic_reset (outputs) | reset | 0 | 0 (tt) | ≤ 0 | met |
-| gain_stretch (dB) | gain | 6.136 | 6.066 (fast_cold) | ≥ 7 | missed (stretch) |
+| row | bench | source | tt | worst corner | limit | status |
+|---|---|---|---|---|---|---|
+| null_low (MHz) | null | extracted core | 748.3 | 784.4 (fast_cold) | ≤ 825 | met |
+| null_high (MHz) | null | extracted core | 1195 | 1151 (slow_cold) | ≥ 985 | met |
+| gain (dB) | gain | extracted core | 6.317 | 6.025 (slow_hot) | ≥ 4 | met |
+| tx_loss (dB) | txloss | extracted core | 3.243 | 3.297 (slow_cold) | ≤ 4.5 | met |
+| linearity (dB) | linearity | extracted core |  | -10.05 (slow_hot) | ≥ -3 | missed |
+| supply_current (mA) | search | extracted core | 1.228 | 1.228 (tt) | ≤ 2 | met |
+| search_fall (mV) | search | extracted core | 72.67 | no figure (slow_cold), 54.47 (fast_cold) of the other three | ≥ 1 | missed |
+| search_steps (steps) | search | extracted core | 4 | 1 (slow_cold) | ≥ 4 | missed |
+| cancel_tt (dB) | tune | extracted core | 71.52 | 71.52 (tt) | ≥ 40 | met |
+| cancel (dB) | tune | extracted core | 71.52 | 61.01 (fast_cold) | ≥ 40 | met |
+| capbank_min (pF) | capbank | extracted core | 1.785 | 1.785 (tt) | ≤ 1.8 | met |
+| capbank_max (pF) | capbank | extracted core | 5.02 | 5.02 (tt) | ≥ 4.8 | met |
+| tuning_low (ohm) | tuning | extracted core | 209.3 | 234.4 (slow_hot) | ≤ 258.75 | met |
+| tuning_high (ohm) | tuning | extracted core | 556.1 | 500.9 (fast_cold) | ≥ 431.25 | met |
+| tuning_step (%) | tuning | extracted core | 0.6179 | 0.7149 (slow_cold) | ≤ 1 | met |
+| rx_match (dB) | match | extracted core | 12.35 | 11.56 (fast_cold) | ≥ 10 | met |
+| hold_cap (pF) | hold | schematic | 3.187 | 2.886 (fast_cold) | ≥ 2.5 | met |
+| comparator_noise (uV rms) | comparator | schematic | 61.41 | 70.33 (slow_hot) | ≤ 100 | met |
+| comparator_offset (uV sigma, 16 samples) | offset | schematic | 62.18 | 62.18 (tt) | ≤ 150 | met |
+| servo_stability (deg) | servo | extracted core | 77.13 | 75.85 (fast_cold) | ≥ 45 | met |
+| logic_bench (failures) | logic | RTL | 0 | 0 (tt) | ≤ 0 | met |
+| logic_reset (outputs) | reset | RTL | 0 | 0 (tt) | ≤ 0 | met |
+| gain_stretch (dB) | gain | extracted core | 6.317 | 6.025 (slow_hot) | ≥ 7 | missed (stretch) |
 
-The linearity row misses at slow_hot at its first attempt (doc/failures.rst, entry 21, and signoff/pending), and gain_stretch is a stretch row not yet reached. The rows of the calibration model, the logic flow and the drawn core have no bench yet. All of these are listed in `signoff/pending`.
+The search rows miss at slow_cold, where the operating point starts the hold below the detector and the first sample is left short (design review, R4, and doc/failures.rst, entry 32). search_fall has no line in the run's table of values, because slow_cold gave no figure, so its figures at the other corners are read from the run's logs. The linearity row misses on the extracted core after four recorded attempts. Diagnostic runs found the tuning resistor's triode pair as the element that moves with the carrier, and a longer pair that nearly met the row slowed the DAC's code steps, so it waits for a buffered DAC output (doc/failures.rst, entry 21, and signoff/pending). gain_stretch is a stretch row and is not reached on the extracted core, although the gain bench reached 7.2 to 7.6 dB on the schematic core (entry 26). The rows of the calibration model and the logic flow have no bench yet. All of these are listed in `signoff/pending`.
 
 ## 3. Drawn core
 
-The cap bank, the tuning resistor and the RX amplifier are drawn by short klayout.db scripts in `layout/`, which place the kit's PCells one at a time and draw their own wiring (`make layout`, GDS in `build/gds/`). Each drawn block has a configuration of kind analog in `signoff/` that runs the kit's DRC, LVS, extraction and its one row on the extracted layout, and the main configuration simulates all three extracted in every bench. The blocks are listed below with the last `signoff run` of their own configurations.
+The cap bank, the tuning resistor and the RX amplifier are drawn by short klayout.db scripts in `layout/`, which place the kit's PCells one at a time and draw their own wiring (`make layout`, GDS in `build/gds/`). Each drawn block has a configuration of kind analog in `signoff/` that runs the kit's DRC, LVS, extraction and its one row on the extracted layout, and the main configuration simulates all three extracted in every bench. The blocks are listed below with the `signoff run` of their own configurations in the CI run of section 7.
 
 | block | layout | area (um2) | row on the extracted layout | worst corner | limit | verdict |
 |---|---|---|---|---|---|---|
-| furl_capbank | 16 by 16 common-centroid array of 2.89 um MIM units with a dummy ring, fixed part beside it, switches, gate resistors and ties below | 36836 | capbank_min 1.786 pF | tt (its only corner) | ≤ 1.8 | SIGNOFF PASS |
+| furl_capbank | 16 by 16 common-centroid array of 2.89 um MIM units with a dummy ring, fixed part beside it, switches, gate resistors and ties below | 39326 | capbank_min 1.785 pF | tt (its only corner) | ≤ 1.8 | SIGNOFF PASS |
 | furl_tuning | fixed rppd, triode pair interdigitated about a common centre on one diffusion, gate resistors and DC tie | 1150 | tuning_step 0.715 % | slow_cold | ≤ 1 | SIGNOFF PASS |
-| furl_rxamp | common-gate device, sink with its reference finger at the centre and dummies at the ends, bleed, load, replica, decoupling and coupling MIMs | 19735 | rx_match 11.75 dB | fast_cold | ≥ 10 | SIGNOFF PASS |
+| furl_rxamp | common-gate device, sink with its reference finger at the centre and dummies at the ends, bleed, load, replica, decoupling and coupling MIMs | 19735 | rx_match 11.56 dB | fast_cold | ≥ 10 | SIGNOFF PASS |
+
+Two planted faults come with these parts, each a patch in `tests/faults/` that signoff applies to a copy. In the tuning resistor's script the MID via loop starts one row late, which LVS catches. In the DAC the servo's Miller capacitor is drawn 1.6 um wide instead of 16 um, which servo_stability catches at every corner. Both were caught in the CI run.
 
 The views below are made from the GDS by `scripts/layout_plot.py` (`make layout-plots`).
 
@@ -110,27 +112,35 @@ The repository is laid out as listed below.
 
 ## 7. Run times
 
-`.ci/run` took 1429 s of wall time on 8 cores in a fresh clone with an empty HOME, and ended green with SIGNOFF OPEN. Its `signoff run` took 7696 s of user and 74 s of system CPU, 129.5 core-minutes in all, against the 160 that the architecture allows the whole of CI. A run of the same benches just before it took 1333 s and 115.8 core-minutes. The four whole transients run side by side and take most of the wall time.
+`.ci/run` was run on commit c58df48 in a fresh clone with an empty HOME, on 8 cores. It took 971 s of wall time and ended green with SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the three drawn blocks. The commit after it changes only the README and the datasheet. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
 
-The CPU time of each bench at typical, run alone and one at a time on one thread (`make cpu-times`, user plus system, children included), is listed below with its budget a corner. Linearity runs at slow_hot, the only corner of its row. The offset bench runs its 16 mismatch samples.
+| configuration | user s | system s | core-minutes |
+|---|---|---|---|
+| signoff/furl.toml | 4848.42 | 32.12 | 81.3 |
+| signoff/furl_capbank.toml | 15.00 | 1.79 | 0.3 |
+| signoff/furl_rxamp.toml | 14.56 | 1.38 | 0.3 |
+| signoff/furl_tuning.toml | 29.78 | 2.04 | 0.5 |
+| all of .ci/run (builds, the four runs and the tests) | 4913.62 | 38.47 | 82.5 |
+
+The CPU time of each bench at typical with the drawn blocks extracted is listed below (`make cpu-times`, user plus system with children, each bench run alone on one thread while up to three other simulations used other cores of the machine). The budgets are a corner's. Linearity runs at slow_hot, the only corner of its row, and the offset bench runs its 16 mismatch samples.
 
 | bench | corner | CPU (s) | budget (s) |
 |---|---|---|---|
-| capbank | tt | 2.4 | 15 |
-| null | tt | 12.2 | 15 |
-| match | tt | 2.0 | 15 |
-| tuning | tt | 9.0 | 15 |
-| servo | tt | 3.0 | 15 |
-| hold | tt | 17.0 | 15 |
-| comparator | tt | 4.8 | 15 |
-| offset | tt | 385.9 | 480 (16 x 30) |
-| tune | tt | 111.7 | 90 |
-| gain | tt | 61.7 | 90 |
-| txloss | tt | 71.8 | 90 |
-| linearity | slow_hot | 410.7 | 90 |
-| search | tt | 1066.9 | 600 |
-| logic | none | 2.5 | 60 |
-| reset | none | 2.2 | 30 |
-| slice | tt | 30.9 | none (design run) |
+| capbank | tt | 2.6 | 15 |
+| null | tt | 14.6 | 15 |
+| match | tt | 2.1 | 15 |
+| tuning | tt | 5.7 | 15 |
+| servo | tt | 2.3 | 15 |
+| hold | tt | 9.4 | 15 |
+| comparator | tt | 2.2 | 15 |
+| offset | tt | 200.9 | 480 (16 x 30) |
+| tune | tt | 33.5 | 90 |
+| gain | tt | 22.7 | 90 |
+| txloss | tt | 24.5 | 90 |
+| linearity | slow_hot | 825.0 | 90 |
+| search | tt | 913.2 | 600 |
+| logic | none | 1.7 | 60 |
+| reset | none | 1.5 | 30 |
+| slice | tt | 27.6 | none (design run) |
 
-The whole transient, tune, linearity and the hold bench are over their budgets on this machine, and the item stays open in `signoff/pending`. A 100 ns slice of the whole transient (bench slice, typical, one thread, 50 ps steps as the search bench) takes 28.3 s of CPU by the bench's own count. The same slice took 12.9 s on an earlier machine of the same kind, so these times change by a factor of two from one machine to another.
+The whole of CI keeps to its 160 core-minutes, but two runs are over their own budgets, and the item stays open in `signoff/pending`. The whole transient takes 913 s at tt against 600 s, after the drawn blocks were redrawn with fewer and wider fingers (doc/failures.rst, entry 31), which brought it from more than 1700 s. The linearity bench takes 825 s against 90 s, most of it in the four settling runs of up to 1 us that its windows start from. A 100 ns slice of the whole transient (bench slice) takes 27.6 s, and the same slice took 12.9 s on an earlier machine of the same kind, so these times change by a factor of two from one machine to another.

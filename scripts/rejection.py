@@ -44,11 +44,6 @@ def carrier_phasor(time, value, frequency, cycles):
     return complex(cosine, -sine)
 
 
-def carrier_amplitude(time, value, frequency, cycles):
-    """Peak amplitude at the carrier over the last whole cycles."""
-    return abs(carrier_phasor(time, value, frequency, cycles))
-
-
 def rejection_db(vemf, amplitude):
     """20*log10((Vemf/2)/|VR|), with the peak EMF of TX behind 100 ohm."""
     if not amplitude > 0 or not vemf > 0:

@@ -22,35 +22,35 @@ def waveform(amplitude, offset=0.0, cycles=40, points=3000, jitter=False):
     return time, offset + amplitude * np.sin(2 * math.pi * CARRIER * time + 0.4)
 
 
-# carrier amplitude
+# carrier amplitude and phasor
 def test_amplitude_of_a_known_sine():
     time, value = waveform(2.5e-3, offset=0.31, jitter=True)
-    assert rejection.carrier_amplitude(time, value, CARRIER, 8) == pytest.approx(2.5e-3, rel=1e-3)
+    assert abs(rejection.carrier_phasor(time, value, CARRIER, 8)) == pytest.approx(2.5e-3, rel=1e-3)
 
 
 def test_amplitude_ignores_a_second_harmonic():
     time, value = waveform(1e-3)
     value = value + 0.5e-3 * np.sin(4 * math.pi * CARRIER * time)
-    assert rejection.carrier_amplitude(time, value, CARRIER, 8) == pytest.approx(1e-3, rel=1e-3)
+    assert abs(rejection.carrier_phasor(time, value, CARRIER, 8)) == pytest.approx(1e-3, rel=1e-3)
 
 
 def test_amplitude_uses_the_last_cycles():
     time, value = waveform(1e-3)
     value = np.where(time < 20 / CARRIER, 4 * value, value)
-    assert rejection.carrier_amplitude(time, value, CARRIER, 8) == pytest.approx(1e-3, rel=1e-3)
+    assert abs(rejection.carrier_phasor(time, value, CARRIER, 8)) == pytest.approx(1e-3, rel=1e-3)
 
 
 def test_short_waveform_fails():
     time, value = waveform(1e-3, cycles=4, points=500)
     with pytest.raises(rejection.WaveformError):
-        rejection.carrier_amplitude(time, value, CARRIER, 8)
+        rejection.carrier_phasor(time, value, CARRIER, 8)
 
 
 def test_non_finite_waveform_fails():
     time, value = waveform(1e-3)
     value[100] = np.nan
     with pytest.raises(rejection.WaveformError):
-        rejection.carrier_amplitude(time, value, CARRIER, 8)
+        rejection.carrier_phasor(time, value, CARRIER, 8)
 
 
 # rejection

@@ -11,50 +11,33 @@ furl-null DAC step into the tuning gates
 .option method=gear reltol=1e-4
 
 .func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
-.param one_from = 135  one_to = 136
-.param pair_from = 96  pair_to = 160
 
 vdd   VDD  0  {vdd}
 
 * ------------------------------------------------------------------------------
-* One-code step
+* One DAC into its tuning resistor, stepping from one code to another at 200 ns
 * ------------------------------------------------------------------------------
 
-ibo   VDD  IBO  10u
-rbo   VDD  IBO  10meg
-vo7   O7  0  pwl(0 {vdd*bit(one_from, 7)} 200n {vdd*bit(one_from, 7)} 201n {vdd*bit(one_to, 7)})
-vo6   O6  0  pwl(0 {vdd*bit(one_from, 6)} 200n {vdd*bit(one_from, 6)} 201n {vdd*bit(one_to, 6)})
-vo5   O5  0  pwl(0 {vdd*bit(one_from, 5)} 200n {vdd*bit(one_from, 5)} 201n {vdd*bit(one_to, 5)})
-vo4   O4  0  pwl(0 {vdd*bit(one_from, 4)} 200n {vdd*bit(one_from, 4)} 201n {vdd*bit(one_to, 4)})
-vo3   O3  0  pwl(0 {vdd*bit(one_from, 3)} 200n {vdd*bit(one_from, 3)} 201n {vdd*bit(one_to, 3)})
-vo2   O2  0  pwl(0 {vdd*bit(one_from, 2)} 200n {vdd*bit(one_from, 2)} 201n {vdd*bit(one_to, 2)})
-vo1   O1  0  pwl(0 {vdd*bit(one_from, 1)} 200n {vdd*bit(one_from, 1)} 201n {vdd*bit(one_to, 1)})
-vo0   O0  0  pwl(0 {vdd*bit(one_from, 0)} 200n {vdd*bit(one_from, 0)} 201n {vdd*bit(one_to, 0)})
-xdaco O7 O6 O5 O4 O3 O2 O1 O0 VGO IBO VDD 0 furl_dac
-xtuno TO RO VGO 0 furl_tuning
-cvgo  VGO  0  10f   $ 50 um of Metal2 from the DAC to the tuning gates
-rto   TO   0  50
-rro   RO   0  50
+.subckt dac_step_case VG VDD from=0 to=0
+ib    VDD  IB  10u
+rb    VDD  IB  10meg
+vb7   D7  0  pwl(0 {vdd*bit(from, 7)} 200n {vdd*bit(from, 7)} 201n {vdd*bit(to, 7)})
+vb6   D6  0  pwl(0 {vdd*bit(from, 6)} 200n {vdd*bit(from, 6)} 201n {vdd*bit(to, 6)})
+vb5   D5  0  pwl(0 {vdd*bit(from, 5)} 200n {vdd*bit(from, 5)} 201n {vdd*bit(to, 5)})
+vb4   D4  0  pwl(0 {vdd*bit(from, 4)} 200n {vdd*bit(from, 4)} 201n {vdd*bit(to, 4)})
+vb3   D3  0  pwl(0 {vdd*bit(from, 3)} 200n {vdd*bit(from, 3)} 201n {vdd*bit(to, 3)})
+vb2   D2  0  pwl(0 {vdd*bit(from, 2)} 200n {vdd*bit(from, 2)} 201n {vdd*bit(to, 2)})
+vb1   D1  0  pwl(0 {vdd*bit(from, 1)} 200n {vdd*bit(from, 1)} 201n {vdd*bit(to, 1)})
+vb0   D0  0  pwl(0 {vdd*bit(from, 0)} 200n {vdd*bit(from, 0)} 201n {vdd*bit(to, 0)})
+xdac  D7 D6 D5 D4 D3 D2 D1 D0 VG IB VDD 0 furl_dac
+xtune T R VG 0 furl_tuning
+cvg   VG  0  10f   $ 50 um of Metal2 from the DAC to the tuning gates
+rt    T   0  50
+rr    R   0  50
+.ends
 
-* ------------------------------------------------------------------------------
-* Probe-pair step
-* ------------------------------------------------------------------------------
-
-ibp   VDD  IBP  10u
-rbp   VDD  IBP  10meg
-vp7   P7  0  pwl(0 {vdd*bit(pair_from, 7)} 200n {vdd*bit(pair_from, 7)} 201n {vdd*bit(pair_to, 7)})
-vp6   P6  0  pwl(0 {vdd*bit(pair_from, 6)} 200n {vdd*bit(pair_from, 6)} 201n {vdd*bit(pair_to, 6)})
-vp5   P5  0  pwl(0 {vdd*bit(pair_from, 5)} 200n {vdd*bit(pair_from, 5)} 201n {vdd*bit(pair_to, 5)})
-vp4   P4  0  pwl(0 {vdd*bit(pair_from, 4)} 200n {vdd*bit(pair_from, 4)} 201n {vdd*bit(pair_to, 4)})
-vp3   P3  0  pwl(0 {vdd*bit(pair_from, 3)} 200n {vdd*bit(pair_from, 3)} 201n {vdd*bit(pair_to, 3)})
-vp2   P2  0  pwl(0 {vdd*bit(pair_from, 2)} 200n {vdd*bit(pair_from, 2)} 201n {vdd*bit(pair_to, 2)})
-vp1   P1  0  pwl(0 {vdd*bit(pair_from, 1)} 200n {vdd*bit(pair_from, 1)} 201n {vdd*bit(pair_to, 1)})
-vp0   P0  0  pwl(0 {vdd*bit(pair_from, 0)} 200n {vdd*bit(pair_from, 0)} 201n {vdd*bit(pair_to, 0)})
-xdacp P7 P6 P5 P4 P3 P2 P1 P0 VGP IBP VDD 0 furl_dac
-xtunp TP RP VGP 0 furl_tuning
-cvgp  VGP  0  10f
-rtp   TP   0  50
-rrp   RP   0  50
+xone  VGO VDD dac_step_case from=135 to=136
+xpair VGP VDD dac_step_case from=96 to=160
 
 .control
 set num_threads=1

@@ -47,16 +47,23 @@ def worst(row, values):
 
 
 def table(values_csv):
-    """(row, bench, source, typical, worst, limit, status) for every row that the run measured."""
+    """(row, bench, source, typical, worst, limit, status) for every row that has a bench.
+
+    A row whose bench ran but left no line in the run's values, as when one corner gave no
+    figure, is listed as missed with no figure rather than left out.
+    """
     limits = tomllib.loads((ROOT / "signoff" / "furl.limits.toml").read_text())["spec"]
     measured = rows(values_csv)
     source_of = sources()
     for row in limits:
         values = measured.get(row["name"])
-        if not values:
-            continue
         bench = row["figure"].split(".")[0]
+        if bench not in source_of:
+            continue
         limit = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
+        if not values:
+            yield f"{row['name']} ({row['unit']})", bench, source_of[bench], "", "no figure", limit, "missed"
+            continue
         typical = f"{values['tt'][0]:.4g}" if "tt" in values else ""
         corner, (value, unit, _) = worst(row, values)
         source = source_of[bench]

@@ -30,3 +30,12 @@ def test_garbled_value_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\ngain,tt,banana,dB,schematic\n")
     with pytest.raises(ValueError):
         results_table.rows(path)
+
+
+def test_row_with_a_bench_and_no_values_is_listed_as_missed(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,6.1,dB,schematic\n")
+    table = {cells[0]: cells for cells in results_table.table(path)}
+    assert table["search_fall (mV)"][4:] == ("no figure", "≥ 1", "missed")
+    assert table["gain (dB)"][6] == "met"
+    assert not any(name.startswith("rejection_866") for name in table)

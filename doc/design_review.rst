@@ -212,7 +212,7 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
      - serious
      - Search bench at 50 ps over 4.17 us, reset and START earlier (doc/failures.rst, entry 18). The trim benches keep one ngspice session and hold the code-independent nodes (entry 20), and predict the null from three points of the complex residual (entry 24), which brought tune from 112 to 34 s at tt. The hold bench runs its droop on 4 ns steps. The drawn blocks were redrawn with fewer and wider fingers, which brought the whole transient on the extracted core from more than 1700 s to 913 s at tt (entries 29 and 31). Still over their own budgets: the whole transient (step held near 48 ps by truncation error, entry 25) and the linearity bench (825 s, most of it in its settling runs).
      - CPU time of each bench at typical in the README (make cpu-times); core-minutes of CI
-     - CI run in a fresh clone: 82.5 core-minutes, inside the 160 (README, section 7); two runs over their own budgets, open in signoff/pending
+     - CI run in a fresh clone: 86.4 core-minutes, inside the 160 (README, section 7); two runs over their own budgets, open in signoff/pending
    * - C3
      - Rejection falls 5.3 dB from -20 to -6 dBm at slow_hot.
      - serious

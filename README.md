@@ -112,15 +112,15 @@ The repository is laid out as listed below.
 
 ## 7. Run times
 
-`.ci/run` was run on commit c58df48 in a fresh clone with an empty HOME, on 8 cores. It took 971 s of wall time and ended green with SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the three drawn blocks. The commit after it changes only the README and the datasheet. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
+`.ci/run` was run on commit b5c3339 in a fresh clone with an empty HOME, on 8 cores. It took 1014 s of wall time and ended green with SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the three drawn blocks. The figures of section 2 come from the run before it, on commit c58df48 (971 s, 81.3 core-minutes for the main configuration), and the commits between change only the docs, the results table, one design bench outside CI and the tests. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
 
 | configuration | user s | system s | core-minutes |
 |---|---|---|---|
-| signoff/furl.toml | 4848.42 | 32.12 | 81.3 |
-| signoff/furl_capbank.toml | 15.00 | 1.79 | 0.3 |
-| signoff/furl_rxamp.toml | 14.56 | 1.38 | 0.3 |
-| signoff/furl_tuning.toml | 29.78 | 2.04 | 0.5 |
-| all of .ci/run (builds, the four runs and the tests) | 4913.62 | 38.47 | 82.5 |
+| signoff/furl.toml | 5087.31 | 33.26 | 85.3 |
+| signoff/furl_capbank.toml | 12.84 | 1.53 | 0.2 |
+| signoff/furl_rxamp.toml | 13.49 | 1.21 | 0.2 |
+| signoff/furl_tuning.toml | 27.65 | 1.83 | 0.5 |
+| all of .ci/run (builds, the four runs and the tests) | 5147.62 | 38.93 | 86.4 |
 
 The CPU time of each bench at typical with the drawn blocks extracted is listed below (`make cpu-times`, user plus system with children, each bench run alone on one thread while up to three other simulations used other cores of the machine). The budgets are a corner's. Linearity runs at slow_hot, the only corner of its row, and the offset bench runs its 16 mismatch samples.
 

@@ -112,7 +112,7 @@ The repository is laid out as listed below.
 
 ## 7. Run times
 
-`.ci/run` was run on commit b5c3339 in a fresh clone with an empty HOME, on 8 cores. It took 1014 s of wall time and ended green with SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the three drawn blocks. The figures of section 2 come from the run before it, on commit c58df48 (971 s, 81.3 core-minutes for the main configuration), and the commits between change only the docs, the results table, one design bench outside CI and the tests. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
+`.ci/run` was run on commit b5c3339 in a fresh clone with an empty HOME, on 8 cores. It took 1014 s of wall time and ended green with SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the three drawn blocks. The run before it, on commit c58df48 (971 s, 81.3 core-minutes for the main configuration), wrote the same table of values, which section 2 gives. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
 
 | configuration | user s | system s | core-minutes |
 |---|---|---|---|

@@ -9,6 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from log_check import fallback_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 CARRIERS = (866e6, 915e6)
 VEMF_6DBM = 0.448   # -6 dBm available from 100 ohm, peak
@@ -139,6 +141,7 @@ def run(deck, name):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines() if ERROR_LINE.match(line)]
+    errors += fallback_lines(done.stdout + done.stderr)
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {path}: {errors[0] if errors else 'exit ' + str(done.returncode)}")
     return done.stdout
@@ -176,6 +179,7 @@ class Session:
             self.fail("ngspice left in the middle of a batch")
         self.text += printed
         errors = [line.strip() for line in printed if ERROR_LINE.match(line)]
+        errors += fallback_lines("".join(printed))
         if errors:
             self.fail(errors[0])
         return "".join(printed)

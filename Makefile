@@ -38,7 +38,7 @@ layout-plots: $(GDS)
 # Main job and sign-off
 # ------------------------------------------------------------------------------
 
-search: $(COSIM)
+search: $(COSIM) $(GDS)
 	signoff sim $(CONFIG) search --corner tt --out build/search -j 1
 
 signoff: $(COSIM) $(GDS)
@@ -48,34 +48,34 @@ signoff: $(COSIM) $(GDS)
 # Tests
 # ------------------------------------------------------------------------------
 
-test: $(COSIM)
+test: $(COSIM) $(GDS)
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
 # Design runs outside CI, results recorded in doc/
 # ------------------------------------------------------------------------------
 
-slice: $(COSIM)
+slice: $(COSIM) $(GDS)
 	signoff sim $(CONFIG) slice --corner tt --out build/slice -j 1
 
 # the search bench's step against half of it, side by side
-search-step: $(COSIM)
+search-step: $(COSIM) $(GDS)
 	signoff sim $(CONFIG) search --corner tt --out build/search -j 1 & \
 	signoff sim $(CONFIG) search_fine --corner tt --out build/search_fine -j 1; \
 	status=$$?; wait $$! || status=1; exit $$status
 
 # CPU time of each bench at typical, one at a time, into build/cpu_times.md
-cpu-times: $(COSIM)
+cpu-times: $(COSIM) $(GDS)
 	bash scripts/cpu_times.sh
 
-operating-points:
+operating-points: $(GDS)
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) operating --corner $$corner --out build/operating_$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) scripts/operating_report.py
 
 # each block's shortest bench at the crossings; a missed row is reported, a crash stops
-crossings:
+crossings: $(GDS)
 	for case in fast_hot_low slow_bcs fast_wcs; do \
 	  for bench in capbank null tuning servo match hold comparator; do \
 	    signoff sim $(CROSSINGS) $$bench --corner $$case --out build/crossings/$$bench-$$case -j 1 >/dev/null; \
@@ -85,18 +85,18 @@ crossings:
 	$(PYTHON) scripts/crossings_report.py
 
 # DAC settling after a code step into the tuning gates, at the four corners
-dac-step:
+dac-step: $(GDS)
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) dac_step --corner $$corner --out build/dac_step_$$corner -j 1 || exit 1; \
 	done
 
 # preamplifier settling at the strobe, at the four corners
-settling:
+settling: $(GDS)
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) settling --corner $$corner --out build/settling_$$corner -j 1 || exit 1; \
 	done
 
-detector-curve:
+detector-curve: $(GDS)
 	signoff sim $(CONFIG) detector_curve --corner tt --out build/detector_curve -j 1
 
 clean:

@@ -11,6 +11,13 @@ import trim
 CARRIER = 915e6
 
 
+def ant_rx_gain_db(amplitude, vemf=1.0):
+    """RFOUT against the Vemf/2 that the antenna makes available across a matched port."""
+    if not amplitude > 0 or not vemf > 0:
+        raise ValueError(f"amplitude {amplitude!r} and EMF {vemf!r} must be positive")
+    return 20 * math.log10(amplitude / (vemf / 2))
+
+
 def main():
     cap, dac = trim.trimmed(CARRIER)
 
@@ -19,10 +26,7 @@ def main():
     control = [f"ac lin 1 {CARRIER:.0f} {CARRIER:.0f}", "let g = mag(v(RFOUT))", 'echo "gain 0 $&g"']
     text = front.run(front.canceller("* antenna-to-RX gain", stimulus, control, cap, dac), "gain")
     amplitude = front.read_rows(text, "gain", 1)[0][0]
-    if not amplitude > 0:
-        raise front.SimulationError(f"RFOUT amplitude {amplitude} is not positive")
-
-    print(f"ant_rx_gain_db = {20 * math.log10(amplitude / 0.5):.3f}")
+    print(f"ant_rx_gain_db = {ant_rx_gain_db(amplitude):.3f}")
 
 
 if __name__ == "__main__":

@@ -48,18 +48,24 @@ class Trim:
             self.session.command([f"alter r.xxf.rw = {self.winding * carrier / DECK_CARRIER:.12g}"])
             self.carrier = carrier
 
+    def phasor(self, point, carrier, frequency=None):
+        """V(R) for a 1 V EMF at the codes, with the winding of carrier, at frequency (the carrier unless given)."""
+        cap, dac = point
+        frequency = frequency or carrier
+        self.tune_winding(carrier)
+        control = [*front.alter_codes(cap, dac, self.vdd), f"ac lin 1 {frequency:.6f} {frequency:.6f}",
+                   "let re = real(v(R))", "let im = imag(v(R))", 'echo "point 0 $&re $&im"', "destroy all"]
+        rows = front.read_rows(self.session.command(control), "point", 2)
+        if list(rows) != [0]:
+            self.session.fail(f"trim point cap {cap} dac {dac} at {frequency:.0f} Hz gave no result")
+        return complex(*rows[0])
+
     def __call__(self, points, carriers):
         """{point: {carrier: V(R)}} as complex phasors for a 1 V EMF."""
         found = {point: {} for point in points}
         for carrier in carriers:
-            self.tune_winding(carrier)
-            for cap, dac in points:
-                control = [*front.alter_codes(cap, dac, self.vdd), f"ac lin 1 {carrier:.0f} {carrier:.0f}",
-                           "let re = real(v(R))", "let im = imag(v(R))", 'echo "point 0 $&re $&im"', "destroy all"]
-                rows = front.read_rows(self.session.command(control), "point", 2)
-                if list(rows) != [0]:
-                    self.session.fail(f"trim point cap {cap} dac {dac} at {carrier:.0f} Hz gave no result")
-                found[(cap, dac)][carrier] = complex(*rows[0])
+            for point in points:
+                found[point][carrier] = self.phasor(point, carrier)
         return found
 
     def __enter__(self):

@@ -8,6 +8,7 @@ import math
 import numpy as np
 import pytest
 
+import gain
 import linearity
 import null_centre
 import rejection
@@ -148,11 +149,56 @@ def test_phasor_of_a_known_sine():
     assert abs(rejection.carrier_phasor(time, value, CARRIER, 8) - expected) < 2.5e-6
 
 
-# balance change between the levels
-def test_balance_change_of_a_known_step():
-    assert linearity.balance_change_db(1e-3, 1e-3 + 1e-4j) == pytest.approx(80.0)
+# balance change and rejection change, each residual against its own source phasor
+def test_depth_of_a_known_change():
+    assert linearity.depth_db(1e-4j) == pytest.approx(80.0)
+    assert linearity.depth_db(-2e-4) == pytest.approx(73.979, abs=1e-3)
 
 
-def test_balance_change_needs_a_change():
+def test_depth_needs_a_residual():
     with pytest.raises(ValueError):
-        linearity.balance_change_db(2e-4, 2e-4)
+        linearity.depth_db(0)
+
+
+def test_level_change_reads_a_fall_as_negative():
+    assert linearity.level_change_db(70, 60) == pytest.approx(-10)
+    assert linearity.level_change_db(60, 70) == pytest.approx(10)
+
+
+@pytest.mark.parametrize("change, expected", [(0.5e-3, -3.52), (-0.5e-3, 6.02), (0.5e-3j, -0.97)])
+def test_rejection_change_carries_phase(change, expected):
+    assert linearity.rejection_change_db(1e-3, change) == pytest.approx(expected, abs=0.005)
+
+
+def test_window_and_ac_residuals_share_a_reference():
+    # an ideal hybrid whose residual is 2e-3 at -15 degrees, in AC and in a window
+    residual = 2e-3 * cmath.exp(-0.2618j)
+    vemf = linearity.emf(-6)
+    time = np.linspace(0, 20e-9, 8001)
+    value = abs(residual) * vemf / 2 * np.sin(2 * math.pi * CARRIER * time + cmath.phase(residual))
+    found = linearity.window_residual(rejection.carrier_phasor(time, value, CARRIER, 8), vemf)
+    assert abs(found - residual) < 1e-3 * abs(residual)
+    assert linearity.ac_residual(residual / 2) == residual
+
+
+def test_window_residual_needs_an_emf():
+    with pytest.raises(ValueError):
+        linearity.window_residual(1e-3, 0)
+
+
+def test_warped_frequency_of_the_trapezoidal_step():
+    # f' = tan(pi*f*h)/(pi*h), 915 MHz at 5 ps reads 63 kHz high
+    assert linearity.warped(915e6, 5e-12) == pytest.approx(915.063e6, abs=2e3)
+    assert linearity.warped(915e6, 2.5e-12) - 915e6 == pytest.approx((915.063e6 - 915e6) / 4, rel=0.05)
+
+
+# antenna-to-RX gain against Vemf/2
+def test_gain_of_half_the_emf_is_zero_db():
+    assert gain.ant_rx_gain_db(0.5) == pytest.approx(0.0)
+    assert gain.ant_rx_gain_db(0.5, vemf=2.0) == pytest.approx(-6.0206, abs=1e-3)
+    assert gain.ant_rx_gain_db(1.0) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_gain_needs_an_amplitude():
+    with pytest.raises(ValueError):
+        gain.ant_rx_gain_db(0.0)

@@ -38,12 +38,14 @@ TIE_LENGTH      = 39.11
 FEED_WIDTH   = 1.2          # T and R buses
 STRIP_WIDTH  = 0.3          # T and R risers out of the pair, gate routes
 BAR_WIDTH    = 0.3          # gate poly bars
-POLY_SPACE   = 0.18         # Gat.b
+BAR_REACH    = 0.56         # Activ edge to a gate bar, past the dummy gate contacts
+BUS_SPACE    = 1.0          # gate bar to the T or R bus
+DUMMY_PAD    = 0.15         # Activ edge to the dummy gate contact (Cnt.e 0.14)
 GATE_CONTACT = -0.85        # x of both gate contacts
 GAP          = 1.0          # between device rows
 TAP_HEIGHT   = 0.6
-G1_ROUTE_X   = -1.6
-G2_ROUTE_X   = -2.4
+G1_ROUTE_X   = -2.4
+G2_ROUTE_X   = -1.6
 GRID         = 0.005
 
 # ------------------------------------------------------------------------------
@@ -128,39 +130,51 @@ def label(text, x, y):
 # Both devices share one diffusion with MID on every odd row. The two end
 # fingers belong to XM1 and the inner ones pair up as XM2 XM2 XM1 XM1 ... XM2 XM2,
 # so the pattern is mirror symmetric about the centre. That needs an even
-# finger count.
+# finger count. A dummy finger closes each end of the diffusion.
 if PAIR_FINGERS % 2:
     sys.exit("furl_tuning.py: the common-centroid pattern needs an even PAIR_FINGERS")
 
-pair = place("nmos", {"w": um(2 * PAIR_WIDTH), "l": um(PAIR_LENGTH), "ng": 2 * PAIR_FINGERS})
-rows = sorted(shapes_of(pair, METAL1), key=lambda box: box.left)
-fingers = sorted(shapes_of(pair, POLY), key=lambda box: box.left)
+pair = place("nmos", {"w": um(2 * PAIR_WIDTH + 2 * PAIR_WIDTH / PAIR_FINGERS), "l": um(PAIR_LENGTH),
+                      "ng": 2 * PAIR_FINGERS + 2})
+all_rows = sorted(shapes_of(pair, METAL1), key=lambda box: box.left)
+all_fingers = sorted(shapes_of(pair, POLY), key=lambda box: box.left)
 active = max(shapes_of(pair, ACTIV), key=lambda box: box.area())
+
+outer_rows = (all_rows[0], all_rows[-1])
+dummies = (all_fingers[0], all_fingers[-1])
+rows = all_rows[1:-1]
+fingers = all_fingers[1:-1]
 
 t_rows = [row for index, row in enumerate(rows) if index % 4 == 0]
 r_rows = [row for index, row in enumerate(rows) if index % 4 == 2]
 mid_rows = rows[1::2]
 
-# gate bars, XM1 below and XM2 above
-g1_bar = fingers[0].bottom - POLY_SPACE - BAR_WIDTH
-g2_bar = fingers[0].top + POLY_SPACE
+# Each gate bar lies on its own device's side, XM1 under the T risers and XM2
+# under the R risers, so that neither gate couples to the far end of the winding.
+g1_bar = active.top + BAR_REACH
+g2_bar = active.bottom - BAR_REACH - BAR_WIDTH
 bar_left = GATE_CONTACT - 0.15
-bar_right = fingers[-1].right
+bar_right = all_fingers[-1].right
 rect(POLY, bar_left, g1_bar, bar_right, g1_bar + BAR_WIDTH)
 rect(POLY, bar_left, g2_bar, bar_right, g2_bar + BAR_WIDTH)
 
-# XM1 fingers down to G1, XM2 fingers up to G2
+# XM1 fingers up to G1, XM2 fingers down to G2
 for index, finger in enumerate(fingers):
     outer_row = index + index % 2
     if outer_row % 4 == 0:
-        rect(POLY, finger.left, g1_bar + BAR_WIDTH / 2, finger.right, finger.bottom)
+        rect(POLY, finger.left, finger.top, finger.right, g1_bar + BAR_WIDTH / 2)
     else:
-        rect(POLY, finger.left, finger.top, finger.right, g2_bar + BAR_WIDTH / 2)
+        rect(POLY, finger.left, g2_bar + BAR_WIDTH / 2, finger.right, finger.bottom)
 
 g1_y = g1_bar + BAR_WIDTH / 2
 g2_y = g2_bar + BAR_WIDTH / 2
 poly_contact(GATE_CONTACT, g1_y)
 poly_contact(GATE_CONTACT, g2_y)
+
+# Dummies: gate and outer row on T, the source of the end finger beside them,
+# so each is shorted and carries no signal of its own.
+for dummy in dummies:
+    poly_contact(dummy.center().x, active.top + DUMMY_PAD + 0.08)
 
 # Every MID row lies between one XM1 and one XM2 finger, so the strap carries
 # only the difference current and stays narrow.
@@ -173,8 +187,8 @@ rect(METAL2, mid_rows[0].center().x - 0.145, active.center().y - 0.25,
 # Fixed shunt and carrier feeds
 # ------------------------------------------------------------------------------
 
-t_bus = g2_bar + BAR_WIDTH + 0.2
-r_bus = g1_bar - 0.2
+t_bus = g1_bar + BAR_WIDTH + BUS_SPACE
+r_bus = g2_bar - BUS_SPACE
 shunt_x = active.right + 1.2
 shunt_y = snap(active.center().y - SHUNT_LENGTH / 2)
 
@@ -183,26 +197,30 @@ shunt = place("rppd", {"w": um(SHUNT_WIDTH), "l": um(SHUNT_LENGTH), "b": 0},
 extblock(shunt)
 r_head, t_head = sorted(shapes_of(shunt, METAL1), key=lambda box: box.bottom)
 
-# T and R risers, then the buses, which step onto the shunt heads from outside
-for row in t_rows:
+# T and R risers, then the buses, which step onto the shunt heads from outside.
+# The end risers are widened over the outer rows and the dummy gate contacts.
+for row in t_rows[1:-1]:
     x = row.center().x
     rect(METAL1, x - STRIP_WIDTH / 2, active.top, x + STRIP_WIDTH / 2, t_bus)
+for outer, row in zip(outer_rows, (t_rows[0], t_rows[-1])):
+    rect(METAL1, min(outer.left, row.left), active.top, max(outer.right, row.right), t_bus)
 for row in r_rows:
     x = row.center().x
     rect(METAL1, x - STRIP_WIDTH / 2, active.bottom, x + STRIP_WIDTH / 2, r_bus)
 
-feed_left = t_rows[0].center().x - STRIP_WIDTH / 2
+feed_left = outer_rows[0].left
+r_feed_left = r_rows[0].center().x - STRIP_WIDTH / 2
 feed_right = shunt_x - 0.2
 rect(METAL1, feed_left, t_bus, feed_right, t_bus + FEED_WIDTH)
 rect(METAL1, feed_right - FEED_WIDTH, t_bus, feed_right, max(t_bus + FEED_WIDTH, t_head.top))
 rect(METAL1, feed_right - FEED_WIDTH, t_head.bottom, t_head.right, max(t_bus + FEED_WIDTH, t_head.top))
 
-rect(METAL1, feed_left, r_bus - FEED_WIDTH, feed_right, r_bus)
+rect(METAL1, r_feed_left, r_bus - FEED_WIDTH, feed_right, r_bus)
 rect(METAL1, feed_right - FEED_WIDTH, min(r_bus - FEED_WIDTH, r_head.bottom), feed_right, r_bus)
 rect(METAL1, feed_right - FEED_WIDTH, min(r_bus - FEED_WIDTH, r_head.bottom), r_head.right, r_head.top)
 
 label("T", (feed_left + feed_right) / 2, t_bus + FEED_WIDTH / 2)
-label("R", (feed_left + feed_right) / 2, r_bus - FEED_WIDTH / 2)
+label("R", (r_feed_left + feed_right) / 2, r_bus - FEED_WIDTH / 2)
 
 # ------------------------------------------------------------------------------
 # DC tie and substrate tap
@@ -225,23 +243,24 @@ label("VSS", tap_metal.center().x, tap_metal.center().y)
 # Gate resistors
 # ------------------------------------------------------------------------------
 
-gate_x = G1_ROUTE_X + STRIP_WIDTH / 2 + 0.13
-gate1_y = tap_y - TAP_HEIGHT - GAP
-gate2_y = gate1_y - GATE_RES_WIDTH - GAP
-gate1_start, gate1_end = resistor(GATE_RES_WIDTH, GATE_RES_LENGTH, gate_x, gate1_y)
+gate_x = G2_ROUTE_X + STRIP_WIDTH / 2 + 0.13
+gate2_y = tap_y - TAP_HEIGHT - GAP
+gate1_y = gate2_y - GATE_RES_WIDTH - GAP
 gate2_start, gate2_end = resistor(GATE_RES_WIDTH, GATE_RES_LENGTH, gate_x, gate2_y)
+gate1_start, gate1_end = resistor(GATE_RES_WIDTH, GATE_RES_LENGTH, gate_x, gate1_y)
 
-# G1 straight down, G2 round its outside
-rect(METAL1, G1_ROUTE_X - STRIP_WIDTH / 2, g1_y - 0.15, GATE_CONTACT, g1_y + 0.15)
-rect(METAL1, G1_ROUTE_X - STRIP_WIDTH / 2, gate1_start.bottom, G1_ROUTE_X + STRIP_WIDTH / 2, g1_y + 0.15)
-
-g2_low = gate2_start.center().y
+# G2 straight down from its bar on the R side, G1 from the T side round the
+# outside, clear of the R bus
 rect(METAL1, G2_ROUTE_X - STRIP_WIDTH / 2, g2_y - 0.15, GATE_CONTACT, g2_y + 0.15)
-rect(METAL1, G2_ROUTE_X - STRIP_WIDTH / 2, g2_low - 0.15, G2_ROUTE_X + STRIP_WIDTH / 2, g2_y + 0.15)
-rect(METAL1, G2_ROUTE_X - STRIP_WIDTH / 2, g2_low - 0.15, gate2_start.right, g2_low + 0.15)
+rect(METAL1, G2_ROUTE_X - STRIP_WIDTH / 2, gate2_start.bottom, G2_ROUTE_X + STRIP_WIDTH / 2, g2_y + 0.15)
 
-rect(METAL1, gate1_end.left, gate2_end.bottom, gate1_end.right, gate1_end.top)
-label("VG", gate1_end.center().x, gate1_end.center().y)
+g1_low = gate1_start.center().y
+rect(METAL1, G1_ROUTE_X - STRIP_WIDTH / 2, g1_y - 0.15, GATE_CONTACT, g1_y + 0.15)
+rect(METAL1, G1_ROUTE_X - STRIP_WIDTH / 2, g1_low - 0.15, G1_ROUTE_X + STRIP_WIDTH / 2, g1_y + 0.15)
+rect(METAL1, G1_ROUTE_X - STRIP_WIDTH / 2, g1_low - 0.15, gate1_start.right, g1_low + 0.15)
+
+rect(METAL1, gate2_end.left, gate1_end.bottom, gate2_end.right, gate2_end.top)
+label("VG", gate2_end.center().x, gate2_end.center().y)
 
 # ------------------------------------------------------------------------------
 # Output

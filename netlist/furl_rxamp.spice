@@ -12,6 +12,10 @@ XMB0 BN BN VSS VSS sg13_lv_nmos w=2u   l=0.5u ng=1   ad=0.68p as=0.68p pd=4.68u 
 XMS  S  BN VSS VSS sg13_lv_nmos w=200u l=0.5u ng=100 ad=38p as=39.2p pd=38u ps=47.2u   $ 2 um fingers as in the reference, 1 mA under a 0.25 V source
 XCN  BN VSS cap_cmim w=36u l=36u   $ 2 pF, the sink's Cgd would otherwise move its own gate and add conductance at S
 
+* off dummies that part the BN and BR rows from VSS inside the sink's diffusion
+XMDN BN  VSS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.38p as=0.38p pd=0.38u ps=0.38u
+XMDR BR  VSS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.38p as=0.38p pd=0.38u ps=0.38u
+
 * PMOS reference leg, 2 x the reference
 XMB1 BP BN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=0.76u ps=5.36u
 XMP0 BP BP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ one bleed finger at 20 uA, the bleed's current density

@@ -3,6 +3,7 @@
 # furl_capbank.py  ·  cap bank array, switches and ties
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -28,6 +29,9 @@ GATE_RES_W    = 1.0      # XRGk, 5 kohm
 GATE_RES_L    = 19.2
 TIE_W         = 0.5      # XRTk, 100 kohm
 TIE_L         = 192.0
+C_UNIT        = 12.99e-15   # cap_cmim at 2.89 um, 1.5 fF/um2 and 40 aF/um
+C_FIXED       = 1.585e-12
+RON_WIDTH     = 831.0    # ohm um, switch on-resistance at ss, 1.08 V, 105 C
 BITS          = 8
 
 # Switch fingers by bit: finger width (um), count, and the net of the outer
@@ -404,3 +408,74 @@ label("Metal1", "VSS", spine_x + 2.0, tap_y + 0.39)
 out = ROOT / "build/gds" / f"{CELL}.gds"
 out.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(out))
+
+# ------------------------------------------------------------------------------
+# Nets for the wiring resistance check
+# ------------------------------------------------------------------------------
+
+
+def strips(bit):
+    finger_w, fingers, outer = FINGERS[bit]
+    x = switch_x[bit]
+    found = {"N": [], "R": []}
+    for strip in range(fingers + 1):
+        sx = x + 0.15 + FINGER_PITCH * strip
+        on_n = strip % 2 == (0 if outer == "N" else 1)
+        adjacent = (strip > 0) + (strip < fingers)
+        found["N" if on_n else "R"].append((sx, adjacent))
+    return found
+
+
+def plate_grid(x, y, side, count=8):
+    step = side / count
+    return [(x + (i + 0.5) * step, y + (j + 0.5) * step) for i in range(count) for j in range(count)]
+
+
+def r_sources(bits):
+    sources = []
+    for bit in bits:
+        finger_w, fingers, _ = FINGERS[bit]
+        for sx, adjacent in strips(bit)["R"]:
+            sources.append(["Metal1", round(sx, 4), round(switch_y + finger_w / 2, 4), 2 ** bit * adjacent / fingers])
+    fixed = plate_grid(fixed_x, fixed_y, FIXED_SIDE)
+    sources += [["Metal5", round(px, 4), round(py, 4), C_FIXED / C_UNIT / len(fixed)] for px, py in fixed]
+    return sources
+
+
+nets = []
+for bit in range(BITS - 1, -1, -1):
+    units = [(col_x[c], row_y[r]) for c in range(SIZE) for r in range(SIZE) if bit_at(c, r) == bit]
+    finger_w = FINGERS[bit][0]
+    nets.append({
+        "name": f"bit {bit} switch node",
+        "probe": ["Metal5", round(units[0][0] + 1.445, 4), round(units[0][1] + 1.445, 4)],
+        "sources": [["Metal5", round(ux + 1.445, 4), round(uy + 1.445, 4)] for ux, uy in units],
+        "port": ["Metal1"] + [[round(sx - 0.08, 4), round(switch_y, 4), round(sx + 0.08, 4), round(switch_y + finger_w, 4)]
+                              for sx, _ in strips(bit)["N"]],
+        "budget_ohm": round(RON_WIDTH / (UNIT_W * 2 ** bit), 3),
+        "carried_f": 2 ** bit * C_UNIT,
+    })
+
+t_label = (col_x[SIZE // 2] + 1.4, spine_t + 1.0)
+units = [(col_x[c], row_y[r]) for c in range(SIZE) for r in range(SIZE)]
+fixed = plate_grid(fixed_x + 0.475, fixed_y + 0.475, FIXED_SIDE - 0.95)
+nets.append({
+    "name": "T at code 255",
+    "probe": ["TopMetal1", *t_label],
+    "sources": [["TopMetal1", round(ux + 1.445, 4), round(uy + 1.445, 4)] for ux, uy in units]
+               + [["TopMetal1", round(px, 4), round(py, 4), C_FIXED / C_UNIT / len(fixed)] for px, py in fixed],
+    "port": ["TopMetal1", [t_label[0] - 1.0, spine_t, t_label[0] + 1.0, spine_t + 2.0]],
+    "budget_ohm": 0.25,
+    "carried_f": 255 * C_UNIT + C_FIXED,
+})
+r_pin = [r_bus_right - 0.9, switch_y + 0.25, r_bus_right, switch_y + 1.15]
+for code, bits in ((255, range(BITS)), (128, [7])):
+    nets.append({
+        "name": f"R at code {code}",
+        "probe": ["Metal2", r_bus_right - 0.5, switch_y + 0.7],
+        "sources": r_sources(bits),
+        "port": ["Metal2", r_pin],
+        "budget_ohm": 0.25,
+        "carried_f": code * C_UNIT + C_FIXED,
+    })
+(out.parent / f"{CELL}.wires.json").write_text(json.dumps({"cell": CELL, "nets": nets}, indent=1) + "\n")

@@ -37,8 +37,9 @@ X2 T N furl_capbank_u64
 
 .subckt furl_capbank T R B7 B6 B5 B4 B3 B2 B1 B0 VSS
 
-* fixed part
-XCF T R cap_cmim w=32.45u l=32.45u   $ sets 1.70 pF at code 0 with the off-state units
+* fixed part, one each side of the array
+XCF1 T R cap_cmim w=16u l=32u     $ the pair sets c_min with the off-state units
+XCF2 T R cap_cmim w=16u l=32u
 
 * units
 XU7 T N7 furl_capbank_u128

@@ -77,9 +77,13 @@ TAB_LEN       = 4.8      # every unit's Metal5 tab into its channel
 TAB_H         = 0.8
 MIM_VIA4      = 0.81     # Via4 clear of any MIM
 TM1_SPACE     = 1.7
-LINE_W        = 2.8      # Metal4 line of a full column, in the array
+# Metal4 line of a full column, in the array. Its coupling to the column's
+# own T strap adds to each unit; bit 7's wider line makes up the step that
+# its own switch sections cost it against bits 5 and 6.
+LINE_W        = {7: 3.6, 6: 2.8, 5: 2.8}
 FOOT_W        = 5.61     # the same line below the array
 SHIELD        = (5.85, 6.05)   # VSS line under the channel's far edge
+PLATE_SHIELD  = (5.5, 5.9)     # VSS line between the tab ends and the next column
 
 # centre channel lines: (net, near edge, far edge) from the plate edge
 CENTRE_LINES = [
@@ -304,13 +308,14 @@ tab_top = row_y[SIZE - 1] + UNIT_SIDE / 2 + TAB_H / 2
 for col in range(HALF):
     edge = plate_edge(col)
     if COLUMN_BITS[col] is not None:
-        both("Metal4", edge - LINE_W, finger_top, edge, tab_top)
+        both("Metal4", edge - LINE_W[COLUMN_BITS[col]], finger_top, edge, tab_top)
         both("Metal4", edge - FOOT_W, finger_top, edge, ring_bottom)
         for row in range(SIZE):
             yc = row_y[row] + UNIT_SIDE / 2
-            both_grid("Via4", edge - LINE_W, yc - TAB_H / 2, edge - (MIM_VIA4 - PLATE_MARGIN), yc + TAB_H / 2,
+            both_grid("Via4", edge - LINE_W[COLUMN_BITS[col]], yc - TAB_H / 2, edge - (MIM_VIA4 - PLATE_MARGIN), yc + TAB_H / 2,
                       pitch=0.41, margin=0.1)
     both("Metal4", edge - SHIELD[1], ring_bottom + 0.3, edge - SHIELD[0], row_y[SIZE] + 2.0)
+    both("Metal5", edge - PLATE_SHIELD[1], row_y[-1] + 1.0, edge - PLATE_SHIELD[0], row_y[SIZE] + 1.9)
     for row in (-1, SIZE):
         y0 = row_y[row] + 1.45
         both_grid("Via4", edge - SHIELD[1], y0 - 0.45, edge - SHIELD[0], y0 + 0.45, margin=0.005)
@@ -329,8 +334,6 @@ for col, sense in centre.items():
         elif units:
             top_y = row_y[max(units)] + UNIT_SIDE / 2 + TAB_H / 2
         else:
-            top_y = None
-        if top_y is None:
             continue
         bottom = mini_bus[net][-1 if net == "VSS" else 0][0]
         rect("Metal4", x1, bottom, x2, top_y)

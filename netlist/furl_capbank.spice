@@ -53,12 +53,13 @@ XU0 T N0 furl_capbank_u1
 
 * switches, 3.6 um of width per unit
 * Ron*Cu is 3.0 ps at ss on the 14.4 um fingers (3.3 ps on 3.6 um ones),
-* traded against 0.5 pF of junction on R. Bits 3 to 6 give their outer
+* traded against 0.5 pF of junction on R. Bits 5 to 7 are drawn as four-finger
+* sections, one under each of their columns. Bits 3 to 6 give their outer
 * strips to R and bit 7 keeps them on N, because junction on N raises a bit's
-* step. Of the splits measured, this one left the smallest worst code step.
-XM7 R G7 N7 VSS sg13_lv_nmos w=460.8u l=0.13u ng=32 ad=87.55p as=91.87p pd=12.16u ps=41.56u   $ 14.4 um fingers, four units each
-XM6 R G6 N6 VSS sg13_lv_nmos w=230.4u l=0.13u ng=16 ad=48.10p as=43.78p pd=35.48u ps=6.08u    $ 14.4 um fingers, four units each
-XM5 R G5 N5 VSS sg13_lv_nmos w=115.2u l=0.13u ng=8  ad=26.21p as=21.89p pd=32.44u ps=3.04u    $ 14.4 um fingers, four units each
+* step.
+XM7 R G7 N7 VSS sg13_lv_nmos w=460.8u l=0.13u ng=32 ad=87.55p as=122.11p pd=12.16u ps=247.36u $ eight sections of four 14.4 um fingers
+XM6 R G6 N6 VSS sg13_lv_nmos w=230.4u l=0.13u ng=16 ad=61.06p as=43.78p pd=123.68u ps=6.08u   $ four sections of four 14.4 um fingers
+XM5 R G5 N5 VSS sg13_lv_nmos w=115.2u l=0.13u ng=8  ad=30.53p as=21.89p pd=61.84u ps=3.04u    $ two sections of four 14.4 um fingers
 XM4 R G4 N4 VSS sg13_lv_nmos w=57.6u  l=0.13u ng=4  ad=15.26p as=10.94p pd=30.92u ps=1.52u    $ 14.4 um fingers, four units each
 XM3 R G3 N3 VSS sg13_lv_nmos w=28.8u  l=0.13u ng=2  ad=9.79p  as=5.47p  pd=30.16u ps=0.76u    $ 14.4 um fingers, four units each
 XM2 R G2 N2 VSS sg13_lv_nmos w=14.4u  l=0.13u ng=1  ad=4.90p  as=4.90p  pd=29.48u ps=29.48u   $ one finger of four units

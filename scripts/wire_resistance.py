@@ -71,7 +71,7 @@ def connectivity(layout):
     return l2n, regions
 
 
-def net_shapes(l2n, regions, probe, dbu):
+def net_shapes(l2n, regions, probe):
     name, x, y = probe
     if name not in SHEET:
         raise WireError(f"probe layer {name} is not a conductor")
@@ -104,25 +104,28 @@ def technology():
 
 
 def network(shapes, sources, port, dbu):
-    vertex = {}
-    for index, (name, x, y, _) in enumerate(sources):
+    """The net's resistor network, and the current of each source node by (layer, index)."""
+    vertex, weights = {}, {}
+    for name, x, y, *weight in sources:
         point = db.DPoint(x, y).to_itype(dbu)
         if name not in SHEET or not shapes[name].interacting(db.Region(db.Box(point, point).enlarged(1))):
-            raise WireError(f"source {index} at {name} ({x}, {y}) is not on the net")
-        vertex.setdefault(LAYER_ID[name], []).append(point)
+            raise WireError(f"the source at {name} ({x}, {y}) is not on the net")
+        points = vertex.setdefault(LAYER_ID[name], [])
+        weights[(LAYER_ID[name], len(points))] = weight[0] if weight else 1.0
+        points.append(point)
 
-    name, boxes = port
+    name, boxes = port[0], port[1:]
+    if name not in SHEET:
+        raise WireError(f"port layer {name} is not a conductor")
     polygons = []
     for box in boxes:
         area = db.Region(db.DBox(*box).to_itype(dbu)) & shapes[name]
         if area.is_empty():
             raise WireError(f"port box {box} on {name} is not on the net")
         polygons.extend(area.each_merged())
-    if name not in SHEET:
-        raise WireError(f"port layer {name} is not a conductor")
 
     geometry = {LAYER_ID[layer]: region for layer, region in shapes.items() if not region.is_empty()}
-    return pex.RNetExtractor(dbu).extract(technology(), geometry, vertex, {LAYER_ID[name]: polygons})
+    return pex.RNetExtractor(dbu).extract(technology(), geometry, vertex, {LAYER_ID[name]: polygons}), weights
 
 
 def effective_resistance(rnet, weights):
@@ -146,13 +149,15 @@ def effective_resistance(rnet, weights):
 
     ground = [index[key] for key, node in nodes.items() if node.type() == pex.RNodeType.PolygonPort]
     current = np.zeros(size)
-    fed = []
+    fed = {}
     for key, node in nodes.items():
         if node.type() == pex.RNodeType.VertexPort:
+            fed[(node.layer(), node.port_index())] = index[key]
             current[index[key]] += weights[(node.layer(), node.port_index())]
-            fed.append(index[key])
     if not ground:
         raise WireError("the port is not in the extracted network")
+    if set(fed) != set(weights):
+        raise WireError("a source is not in the extracted network")
 
     # every fed node must reach the port
     reach = set(ground)
@@ -163,7 +168,7 @@ def effective_resistance(rnet, weights):
             if other not in reach:
                 reach.add(other)
                 frontier.append(other)
-    if any(node not in reach for node in fed):
+    if any(node not in reach for node in fed.values()):
         raise WireError("the network is disconnected: a source does not reach the port")
 
     live = sorted(reach - set(ground))
@@ -198,17 +203,10 @@ def check_block(folder, cell):
     rows = []
     for net in plan["nets"]:
         try:
-            shapes = net_shapes(l2n, regions, net["probe"], layout.dbu)
-            sources = [(*source[:3], source[3] if len(source) > 3 else 1.0) for source in net["sources"]]
-            if not sources:
+            shapes = net_shapes(l2n, regions, net["probe"])
+            if not net["sources"]:
                 raise WireError("no sources")
-            weights = {}
-            for layer in {source[0] for source in sources}:
-                on_layer = [source for source in sources if source[0] == layer]
-                for position, source in enumerate(on_layer):
-                    weights[(LAYER_ID[layer], position)] = source[3]
-            port = (net["port"][0], net["port"][1:])
-            rnet = network(shapes, sources, port, layout.dbu)
+            rnet, weights = network(shapes, net["sources"], net["port"], layout.dbu)
             resistance = effective_resistance(rnet, weights)
         except WireError as error:
             raise WireError(f"{cell}, {net['name']}: {error}") from None

@@ -110,7 +110,7 @@ def test_probe_off_the_net_fails(tmp_path):
 def test_source_off_the_net_fails(tmp_path):
     shapes = [(METAL2, (0, 0, 20, 1)), (METAL2, (0, 3, 20, 4))]
     write_block(tmp_path, shapes, [strip_net([["Metal2", 20.0, 3.5]], [0.0])])
-    with pytest.raises(wire_resistance.WireError, match="not on the net"):
+    with pytest.raises(wire_resistance.WireError, match="source at .* is not on the net"):
         wire_resistance.check_block(tmp_path, "strip")
 
 
@@ -119,7 +119,7 @@ def test_port_off_the_net_fails(tmp_path):
     net = strip_net([["Metal2", 20.0, 0.5]], [0.0])
     net["port"] = ["Metal2", [0.0, 3.0, 0.01, 4.0]]
     write_block(tmp_path, shapes, [net])
-    with pytest.raises(wire_resistance.WireError, match="not on the net"):
+    with pytest.raises(wire_resistance.WireError, match="port box .* is not on the net"):
         wire_resistance.check_block(tmp_path, "strip")
 
 

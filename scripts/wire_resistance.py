@@ -6,8 +6,12 @@
 import argparse
 import json
 import math
+import os
 import sys
 from pathlib import Path
+
+# The networks are small, so NumPy runs on one thread like every other run.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import klayout.db as db
 import klayout.pex as pex

@@ -48,8 +48,10 @@ signoff: $(COSIM) $(GDS)
 # Tests
 # ------------------------------------------------------------------------------
 
+# pytest, then the drawn core's wiring resistance against its budget
 test: $(COSIM) $(GDS)
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON_EXE) scripts/wire_resistance.py build/gds
 
 # ------------------------------------------------------------------------------
 # Design runs outside CI, results recorded in doc/

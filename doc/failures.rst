@@ -112,14 +112,14 @@ The bench now runs the carrier for five time constants of the slowest off tie (9
 
 With the repairs of entry 23 in place the row reads -0.71 dB at slow_hot (second attempt, met): 56.18 to 55.48 dB at 866 MHz and 74.84 to 77.11 dB at 915 MHz (schematic). The old window on the present circuit gives 74.86 and 76.80 dB at 915 MHz, so most of the change came from the circuit, not the window. The only change between the two circuits on the balance side is the DAC, whose string source had -6 mV of margin at slow_hot, so the servo most likely let the tuning gates' DC follow the carrier. That cause is inferred and was not isolated by a run. The bench now takes about 900 s of CPU at slow_hot against a budget of 90 s (signoff/pending, ci-time).
 
-On the extracted core (CI run of the README) the same bench reads -9.98 dB at slow_hot (third run): 866 MHz falls from 72.12 to 62.14 dB at codes 123 and 142, and 915 MHz from 65.27 to 63.59 dB. The largest settled shift of an off switch node is 1.0 mV at 866 MHz and 1.6 mV at 915 MHz there, against 2.9 and 4.8 mV on the schematic, so the fall is not carried by the slow nodes' DC. The drawn bank adds about 0.37 fF of N-to-R coupling on each switch finger (entry 27), which makes each off switch a larger part of its bit's admittance, and an off switch that conducts on one half-wave of the carrier then moves the balance with the level. That is the likely cause, and no run has isolated it yet. A reverse bias on the off switch nodes, by returning each tie to the complement of its bit rather than to R, is the fix to try next.
+On the extracted core the same bench read -9.98 dB at slow_hot (third run, a signoff run of the main configuration with the bank of entry 27, before the fingers of entry 31; the records do not name its commit): 866 MHz falls from 72.12 to 62.14 dB at codes 123 and 142, and 915 MHz from 65.27 to 63.59 dB. The largest settled shift of an off switch node is 1.0 mV at 866 MHz and 1.6 mV at 915 MHz there, against 2.9 and 4.8 mV on the schematic, so the fall is not carried by the slow nodes' DC. The drawn bank adds about 0.37 fF of N-to-R coupling on each switch finger (entry 27), which makes each off switch a larger part of its bit's admittance, and an off switch that conducts on one half-wave of the carrier then moves the balance with the level. That is the likely cause, and no run has isolated it yet. A reverse bias on the off switch nodes, by returning each tie to the complement of its bit rather than to R, is the fix to try next.
 
 Settled diagnostic runs then looked for the element (linearity bench, slow_hot, one block changed in each, outside CI). The bench now also prints the balance change, how far below TX the residual VR/(Vemf/2) moves between the two levels at fixed codes, which does not depend on how deep the small-signal null happens to be. For the runs below, which came before that print, it was computed afterwards from their windows with the same fit. The runs are listed below, with the row's figure and the balance change at 866 and 915 MHz.
 
 - Ties returned to VDD, so that every off switch node sits 1.08 V above R (old bank): -12.32 dB, 866 MHz falling from 71.36 to 59.04 dB, balance change 60.2 and 69.5 dB. The off switches are not the cause.
 - Schematic bank, drawn tuning resistor and amplifier (old bank): -1.84 dB, balance change 64.4 and 73.8 dB.
 - Schematic tuning resistor, drawn bank and amplifier (old bank): -4.09 dB, balance change 66.7 and 79.8 dB.
-- All drawn, with the bank of entry 31 (the run of make cpu-times): -10.05 dB, 866 MHz falling from 70.19 to 60.14 dB, balance change 61.7 and 70.2 dB.
+- All drawn, with the bank of entry 31 (the run of make cpu-times, and the same figure in the CI runs on commits c58df48 and b5c3339): -10.05 dB, 866 MHz falling from 70.19 to 60.14 dB, balance change 61.7 and 70.2 dB.
 - The triode pair replaced by an ideal conductance set by VG, drawn bank and amplifier: +0.06 dB, balance change 93.4 and 91.8 dB.
 
 The triode pair of the tuning resistor is therefore the element whose admittance moves with the carrier, and the drawn pair moves it more than the schematic one. In a deck of the tuning resistor alone at slow_hot (T driven at 866 MHz, R held at 0 V) the pair's conductance changes by 48 uS at 1.9 mS and by 72 uS at 2.3 mS between 22.4 and 224 mV peak. The short channel is the main part of it. A pair of 20 by 0.5 um changes by 3.4 uS at 2.2 mS in the same deck, and four 20 by 0.13 um devices in series by 5 to 12 uS.
@@ -176,7 +176,7 @@ After the preamplifier changes of entry 23, samples 10 and 12 of the offset benc
 31. Drawn blocks extracted finger by finger
 -------------------------------------------
 
-After entry 29 the drawn blocks were redrawn with fewer and wider fingers, and the schematics now give each device as drawn. The bank's switches keep 3.6 um of width a unit, in 14.4 um fingers for bits 2 to 7 and one finger of 7.2 and 3.6 um for bits 1 and 0, so the bank extracts as 65 switch devices in place of 255. Wider fingers first made the worst code step worse (-1.32 LSB at 127 to 128), because bits 2 to 5 gained junction on N per unit. The outer strips of bits 3 to 6 now face R and those of bit 7 face N, and each 14.4 um strip is fed from both ends, because one end alone adds about a quarter to the finger's on-resistance, which a capacitance-only extraction does not show. The worst step is now -1.22 LSB at 191 to 192, and c_min is 1.785 pF (capbank bench, tt, extracted).
+After entry 29 the drawn blocks were redrawn with fewer and wider fingers, and the schematics now give each device as drawn. The bank's switches keep 3.6 um of width a unit, in 14.4 um fingers for bits 2 to 7 and one finger of 7.2 and 3.6 um for bits 1 and 0, so the bank extracts as 65 switch devices in place of 255. Wider fingers first made the worst code step worse (-1.32 LSB at 127 to 128), because bits 2 to 5 gained junction on N per unit. The outer strips of bits 3 to 6 now face R and those of bit 7 face N, and each 14.4 um strip was meant to be fed from both ends, because one end alone adds about a quarter to the finger's on-resistance, which a capacitance-only extraction does not show. In this drawing the second end went through two single Via2 cuts and about 11 um of 0.3 um Metal3 (about 21 ohm against 1.8 ohm for the bit-7 switch), so the strips were in effect fed from one end. The bank of entry 33 feeds both ends through via arrays. The worst step is now -1.22 LSB at 191 to 192, and c_min is 1.785 pF (capbank bench, tt, extracted).
 
 The RX amplifier extracts as 157 devices in place of 205. The bleed is 31 fingers of 8 um from a reference leg at twice the reference current, and the common-gate device, the replica source and its diode use 8 um fingers. The sink stays 100 fingers of 2 um, because its ratio to the 2 um reference finger is 100 and the reference current is fixed. Two ways round that were simulated and not drawn. Stacked references gave 7 to 19 % more sink current over the corners, and a second mirror stage put the sink 16 % high at tt and lowered the drain by 0.24 V. While the amplifier was redrawn, DRC found four Metal2 width errors where the reference wires changed direction, and LVS found BP joined to BN on Metal3, where BP's run to its decoupling MIM crossed BN's riser. BP now runs on Metal4.
 
@@ -188,3 +188,36 @@ A 100 ns slice of the whole transient (bench slice, tt) took about 42 s of CPU b
 The CI run with the drawn blocks of entry 31 failed search_fall and search_steps at slow_cold. The search took one step and gave no fourth strobe. With the redrawn amplifier the operating point of the whole transient at slow_cold failed gmin and source stepping again (entry 19) and fell back to a transient one, which left the floating hold at 0.20 V, well under the detector's 0.37 V. A copy of the search deck that wrote the detector, hold and control waveforms showed the rest. The 0.6 um sample switch, at 1.08 V and -40 C, still left the hold 10 mV under the detector as SAMPLE fell, and 18 mV under its recovered output (0.3527 against 0.3716 V). The first compare (cap 16 against cap 0) then read the 15 mV fall as a rise. The same deck with the amplifier of the earlier drawing converged and took four steps (85.6 mV), and so did the one with the schematic tuning resistor (87.4 mV), because their hold started high. Design review finding R4 had held that a hold starting low is charged within the sample, and at slow_cold that was wrong.
 
 A sample switch of 2.4 um with a 1.2 um dummy was tried. From a hold forced to about 0.2 V at the start (copies of the search deck to 1.8 us at slow_cold, outside CI) it left 5 mV against 20 mV for the 0.6 um switch, and the first compare read the fall. The 5 mV that remains is the detector's own recovery from the charge that the hold takes. The search then took four steps at every corner. But the wider switch lowered the preamplifier's stage-1 gain at the ff, 1.32 V, -40 C crossing with wcs passives from 13.2 to 9.3, and comparator_noise there rose from 66.4 to 115.4 uV rms against 100 (comparator bench). The cause of that was not found in this stop, so the switch was not taken. The two search rows stay open at slow_cold in signoff/pending, and the fix waits for a sample path that settles from either side without loading the preamplifier.
+
+33. Cap bank wiring hidden by the extraction
+--------------------------------------------
+
+The project's wiring check (scripts/wire_resistance.py, run by make test) extracts the resistance of the drawn nets from the built GDS with KLayout's square counting and the kit's typical Magic values. On the bank of entry 31 it read bit 7's switch node at 22.5 ohm, bit 6 at 26.5 ohm and bit 5 at 36.1 ohm, and R at 5.24 ohm at code 255 and 3.87 ohm at code 128, against 1.8 ohm for the bit-7 switch. At 915 MHz that is about 3.3 mS of shunt conductance near the trimmed codes, more than the tuning resistor can take back. The causes were 0.2 um column and band lines, single via cuts at the column feet and bit drops, the R bus pinned at its far end and the fixed part fed through 98 um of 3 um Metal5. The capacitance-only extraction showed none of it.
+
+Each full column of bits 5 to 7 now has its own four-finger section of its bit's switch under it, fed by a Metal4 line in its channel and from both ends through via arrays. T runs on TopMetal1 straps to a spine pinned at the top centre, and R on a Metal3 to TopMetal1 bus pinned at the bottom centre, mirrored with T and never under it. The fixed part is two 16 by 32 um MIMs on full-width straps, and the dummy ring is on VSS. Each bit's budget is its switch's on-resistance, 831 ohm um over the switch width (sg13_lv_nmos at ss, 1.08 V, 105 C). The check now reads bit 7 at 0.41 ohm against 1.80, bit 6 at 1.00 against 3.61, bit 5 at 2.00 against 7.21, T at 0.086 ohm and R at 0.120 and 0.153 ohm at codes 255 and 128 against 0.25. The wiring's shunt at 915 MHz is 0.04 mS for bit 7 and 0.09 mS for R at code 255.
+
+The first redraw left the centre buses' VSS shields unconnected, so the extraction joined them into one floating net that coupled the centre switch nodes (73 fF on n3), and the worst code step fell to -1.63 LSB. Tying the shields, VSS lines between the tie rows and between tab ends, and wider bit-7 column lines brought it to -1.18 LSB at 127 to 128. The wider wiring added 14.0 fF of N-to-R and 2.8 fF of T-to-R capacitance, over the 10 fF that c_min could spare, so the fixed part was shrunk by 41 fF. The bank now gives c_min 1.756 pF and c_max 5.021 pF (capbank bench, tt, extracted), and null_low 717 to 784 MHz and null_high 1161 to 1251 MHz over the four corners (null bench, extracted).
+
+The tune bench was run once with the check's series resistances added to a copy of the extracted bank (outside CI). The null reached 61.3 and 60.5 dB at 866 and 915 MHz at slow_hot with DAC codes 130 and 148, 70.8 and 70.6 dB at fast_cold with codes 91 and 105, and 70.7 and 63.7 dB at the crossing of ss transistors with bcs passives at 105 C with codes 89 and 105. The wiring moves the DAC 10 to 16 codes lower than the bank without it, and every null stays above 40 dB with the DAC away from its ends.
+
+Fill-blocking layers over the bank were tried and not kept. With the kit's Activ and GatPoly nofill layers Magic extracted no rppd and LVS failed, and with the metal nofill layers alone LVS passed but most coupling capacitance vanished (R to n7 fell from 60 to 1.2 fF, and c_min read 1.706 pF). The bank therefore carries no fill-blocking layer, and its fill rule is given in the datasheet.
+
+34. RX amplifier's 1 mA path and VSS return
+-------------------------------------------
+
+The wiring check read the amplifier's S path at 13.5 ohm against a budget of 1 ohm (1 % of its 100 ohm input) and its VSS return at 13.6 ohm to a pin at the end of the sink row. Most of S came from the coupling plate's 2 by 2 via stack, because the kit's via_stack PCell draws one TopVia1 whatever its rows and columns, and from a 0.5 um Metal1 bar. The S plate now comes down through full via arrays on every layer to one Metal1 plate that joins every source row of the common-gate device. The sink and its reference fingers share one diffusion of 108 fingers with dummies, and return through a 3 um Metal1 and Metal2 bus over the substrate tap, pinned at the centre. S now reads 0.71 ohm and VSS 0.16 ohm, against 0.63 ohm for a 1 % mirror error at the sink's largest gm (15.96 mS at fast_cold). The two dummies that separate BN and BR from VSS keep their gates on VSS, so LVS counts them, and the schematic lists them as XMDN and XMDR. The wider wiring adds 9.6 fF to S, which lowers rx_match by 0.06 dB and the gain by 0.03 dB (match and gain benches, tt, extracted).
+
+35. Tuning gates coupled to the far end
+---------------------------------------
+
+Each gate bar of the tuning pair ran under the other device's risers, so each gate had about 0.49 fF to the far end of the winding in the extraction, about 2 % of its capacitance. The bars now run under their own device's risers, 1 um from the buses, with a dummy finger tied to T at each end of the row. The far-end coupling is 0.035 fF for G1 and 0.048 fF for G2, and tuning_step is unchanged to four digits at the four corners (signoff/furl_tuning.toml).
+
+36. Linearity figure set by the time step and the null's depth
+--------------------------------------------------------------
+
+The linearity bench took both rejections from 5 ps windows, whose trapezoidal step alone floors an ideal null near 77 dB, and the -20 dBm nulls that it read lay within 7 dB of that floor. The figure then depended on how deep the null happened to be as much as on the circuit. The bench now takes the small-signal residual r from AC at the trimmed codes, and the level-dependent change d from the -6 dBm window less AC at the frequency that the window's fixed step reproduces, tan(pi*f*h)/(pi*h). The step's error is linear, so it cancels in that difference. Each phasor is normalised by its own source phasor (the AC source is 1 at 0 degrees, the sine source reads -j*Vemf in the window's cosine fit), and the tuning gates (VG, G1 and G2) are carried from the settling run into the window with the bank's switch nodes and the common-gate bias. The bench prints the null depth N from r and the balance change B from d beside the figure.
+
+One run with the -20 dBm windows as well (bench linearity_windows, slow_hot, extracted core before the redraws of entries 33 to 35, outside CI) showed that AC at the warped frequency stands in for the -20 dBm window. The two differ by 86.1 dB below TX at 866 MHz and 84.1 dB at 915 MHz, against B of 62.1 and 71.9 dB, and B from the two windows was 61.6 and 70.1 dB. The row read -11.66 dB there. On the extracted core with the tuning resistor and amplifier of entries 34 and 35 and the bank of entry 31 (bench linearity, slow_hot) it reads -13.68 dB: at 866 MHz N is 73.68 dB and B 61.83 dB, and at 915 MHz N is 64.49 dB and B 70.02 dB. The same run at 2.5 ps (bench linearity_fine) gave B of 61.81 and 69.99 dB, within 0.03 dB of the 5 ps figures. The bench took 540 s of CPU at slow_hot, 45 s of it in the trim search and 488 s in the two settled windows.
+
+At tt, which the row does not name, the same bench reads N of 75.9 and 68.7 dB and B of 54.5 and 56.7 dB, so the rejection at -6 dBm at the small-signal codes is 53.8 dB at 866 MHz and 56.3 dB at 915 MHz (bench linearity, tt). The two settled -6 dBm windows there took 155.5 and 257.2 s of CPU, which prices a settled rejection window (architecture, verification section).
+

@@ -40,16 +40,24 @@ module furl_search (
 
     // Every slot begins with a code change in its cycle 0.
     //
-    //   slot            cycles   1-3   4         5        6        7
-    //   SETTLE_SAMPLE   7        AZ    -         SAMPLE   -
-    //   STROBE_SAMPLE   8        AZ    amplify   STROBE   SAMPLE   -
-    //   STROBE_ONLY     6        AZ    amplify   STROBE
+    //   slot            cycles   1-3        4         5        6        7
+    //   SETTLE_SAMPLE   7        AZ SAMPLE  SAMPLE    SAMPLE   -
+    //   STROBE_SAMPLE   8        AZ         amplify   STROBE   SAMPLE   -
+    //   STROBE_ONLY     6        AZ         amplify   STROBE
     //
     // AZ falls a whole cycle before STROBE rises, because a latch strobed as AZ
     // falls fires on equal preamplifier outputs. CMP is taken on the edge that
     // ends STROBE. A slot that samples ends with an empty cycle, so SAMPLE is low
     // for a whole cycle before the next code goes out and the charge of the cap
     // switches never reaches the hold.
+    //
+    // SAMPLE and AZ are high in reset and idle, so the hold tracks the detector and
+    // every offset storage node has a DC path. SETTLE_SAMPLE tracks from its first
+    // settling cycle, because a one-cycle sample keeps part of a large step. Its
+    // cycle 0 keeps SAMPLE and AZ as they were, so a START in idle or in a sample
+    // cycle enters at once and SAMPLE never falls as a code changes. AZ may overlap a
+    // tracking SAMPLE, because both preamplifier inputs sit on the hold during AZ and
+    // the next slot auto-zeroes again before its strobe.
     typedef enum logic [1:0] {
         SETTLE_SAMPLE,
         STROBE_SAMPLE,
@@ -91,7 +99,6 @@ module furl_search (
     logic       order_a,       order_a_next;
     logic       heading_set,   heading_set_next;
     logic       heading_up,    heading_up_next;
-    logic       start_pending, start_pending_next;
     logic [7:0] cap_next, dac_next;
     logic       done_next;
 
@@ -151,7 +158,6 @@ module furl_search (
         order_a_next       = order_a;
         heading_set_next   = heading_set;
         heading_up_next    = heading_up;
-        start_pending_next = start_pending;
         cap_next           = CAP;
         dac_next           = DAC;
         done_next          = DONE;
@@ -247,22 +253,16 @@ module furl_search (
             endcase
         end
 
-        // A START edge while SAMPLE is high waits one cycle, so no code moves as SAMPLE falls.
-        if (start_edge || start_pending) begin
-            if (SAMPLE) begin
-                start_pending_next = 1'b1;
-            end else begin
-                start_pending_next = 1'b0;
-                phase_next         = COARSE_CAP;
-                slot_next          = SETTLE_SAMPLE;
-                count_next         = 3'd0;
-                centre_next        = 8'd0;
-                pairs_next         = 5'd0;
-                heading_set_next   = 1'b0;
-                cap_next           = 8'd0;
-                dac_next           = DAC_START;
-                done_next          = 1'b0;
-            end
+        if (start_edge) begin
+            phase_next       = COARSE_CAP;
+            slot_next        = SETTLE_SAMPLE;
+            count_next       = 3'd0;
+            centre_next      = 8'd0;
+            pairs_next       = 5'd0;
+            heading_set_next = 1'b0;
+            cap_next         = 8'd0;
+            dac_next         = DAC_START;
+            done_next        = 1'b0;
         end
     end
 
@@ -270,46 +270,53 @@ module furl_search (
     // Registers
     // ------------------------------------------------------------------------------
 
-    logic busy_next;
+    logic busy_next, slot_entry;
 
-    assign busy_next = (phase_next != IDLE);
+    assign busy_next  = (phase_next != IDLE);
+    assign slot_entry = (slot_next == SETTLE_SAMPLE && count_next == 3'd0);
 
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
-            phase         <= IDLE;
-            slot          <= SETTLE_SAMPLE;
-            count         <= 3'd0;
-            centre        <= 8'd0;
-            pairs         <= 5'd0;
-            order_a       <= 1'b0;
-            heading_set   <= 1'b0;
-            heading_up    <= 1'b0;
-            start_pending <= 1'b0;
-            CAP           <= 8'd0;
-            DAC           <= DAC_START;
-            DONE          <= 1'b0;
-            AZ            <= 1'b0;
-            SAMPLE        <= 1'b0;
-            STROBE        <= 1'b0;
+            phase       <= IDLE;
+            slot        <= SETTLE_SAMPLE;
+            count       <= 3'd0;
+            centre      <= 8'd0;
+            pairs       <= 5'd0;
+            order_a     <= 1'b0;
+            heading_set <= 1'b0;
+            heading_up  <= 1'b0;
+            CAP         <= 8'd0;
+            DAC         <= DAC_START;
+            DONE        <= 1'b0;
+            AZ          <= 1'b1;
+            SAMPLE      <= 1'b1;
+            STROBE      <= 1'b0;
         end else begin
-            phase         <= phase_next;
-            slot          <= slot_next;
-            count         <= count_next;
-            centre        <= centre_next;
-            pairs         <= pairs_next;
-            order_a       <= order_a_next;
-            heading_set   <= heading_set_next;
-            heading_up    <= heading_up_next;
-            start_pending <= start_pending_next;
-            CAP           <= cap_next;
-            DAC           <= dac_next;
-            DONE          <= done_next;
+            phase       <= phase_next;
+            slot        <= slot_next;
+            count       <= count_next;
+            centre      <= centre_next;
+            pairs       <= pairs_next;
+            order_a     <= order_a_next;
+            heading_set <= heading_set_next;
+            heading_up  <= heading_up_next;
+            CAP         <= cap_next;
+            DAC         <= dac_next;
+            DONE        <= done_next;
 
             // analog controls straight from flops
-            AZ     <= busy_next && count_next >= 3'd1 && count_next <= 3'd3;
-            STROBE <= busy_next && count_next == 3'd5 && slot_next != SETTLE_SAMPLE;
-            SAMPLE <= busy_next && ((slot_next == SETTLE_SAMPLE && count_next == 3'd5)
-                                 || (slot_next == STROBE_SAMPLE && count_next == 3'd6));
+            if (!busy_next) begin
+                AZ     <= 1'b1;
+                SAMPLE <= 1'b1;
+                STROBE <= 1'b0;
+            end else if (slot_entry) begin
+                STROBE <= 1'b0;
+            end else begin
+                AZ     <= count_next >= 3'd1 && count_next <= 3'd3;
+                SAMPLE <= (slot_next == SETTLE_SAMPLE && count_next >= 3'd1 && count_next <= 3'd5)
+                       || (slot_next == STROBE_SAMPLE && count_next == 3'd6);
+                STROBE <= count_next == 3'd5 && slot_next != SETTLE_SAMPLE;
+            end
         end
 
 endmodule

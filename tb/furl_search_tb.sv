@@ -66,14 +66,25 @@ module furl_search_tb;
     logic [3:0] az_history = 4'b0000;
     integer     settled_cycles = 0;
     logic       code_moved;
+    logic       clocked = 1'b0;
 
-    always @(posedge CLK) last_rise = $realtime;
+    // the SAMPLE pulse in progress
+    logic       after_strobe = 1'b0;
+    integer     sample_cycles = 0;
+
+    always @(posedge CLK) begin
+        last_rise = $realtime;
+        clocked   = 1'b1;
+    end
 
     always @(CAP or DAC or DONE or SAMPLE or AZ or STROBE)
         if (RST_N === 1'b1 && $realtime != last_rise)
             fail("an output moved away from a rising CLK edge");
 
     always @(negedge CLK) begin
+        if (RST_N === 1'b0 && clocked && (SAMPLE !== 1'b1 || AZ !== 1'b1 || STROBE !== 1'b0))
+            fail("SAMPLE and AZ not high, or STROBE not low, in reset");
+
         if (RST_N === 1'b1) begin
             if ((^{CAP, DAC, DONE, SAMPLE, AZ, STROBE}) === 1'bx)
                 fail("unknown output");
@@ -81,20 +92,39 @@ module furl_search_tb;
             code_moved     = (CAP !== last_cap) || (DAC !== last_dac);
             settled_cycles = code_moved ? 0 : settled_cycles + 1;
 
-            if (code_moved && last_sample)
+            // A sample either lasts one cycle after a strobe or tracks for the five cycles
+            // from the first settling cycle to the sample cycle.
+            if (SAMPLE && !last_sample) begin
+                after_strobe  = last_strobe;
+                sample_cycles = 0;
+            end
+            if (SAMPLE && (code_moved || dut.phase == IDLE))
+                after_strobe = 1'b0;
+            if (SAMPLE)
+                sample_cycles = sample_cycles + 1;
+
+            if (code_moved && last_sample && !SAMPLE)
                 fail("a code changed as SAMPLE fell");
-            if (AZ + SAMPLE + STROBE > 1)
-                fail("AZ, SAMPLE and STROBE overlap");
-            if ((SAMPLE || STROBE) && settled_cycles < 5)
-                fail("SAMPLE or STROBE before the code settled");
+            if (!SAMPLE && last_sample && !after_strobe && sample_cycles < 5)
+                fail("a sample-only slot did not track from its first settling cycle");
+            if (!SAMPLE && last_sample && !after_strobe && settled_cycles < 6)
+                fail("SAMPLE fell before the sample cycle");
+            if (SAMPLE && after_strobe && sample_cycles > 1)
+                fail("the sample after a strobe lasted more than one cycle");
+            if (SAMPLE && after_strobe && (AZ || settled_cycles < 5))
+                fail("the sample after a strobe met AZ or an unsettled code");
+
+            if (STROBE && (AZ || SAMPLE))
+                fail("STROBE overlaps AZ or SAMPLE");
+            if (STROBE && settled_cycles < 5)
+                fail("STROBE before the code settled");
             if (STROBE && az_history != 4'b1110)
                 fail("STROBE without three cycles of auto-zero and one to amplify");
-            if (SAMPLE && last_sample)
-                fail("SAMPLE high for more than one cycle");
             if (STROBE && last_strobe)
                 fail("STROBE high for more than one cycle");
-            if (DONE && (AZ || SAMPLE || STROBE))
-                fail("analog controls active while DONE");
+
+            if (dut.phase == IDLE && !(SAMPLE && AZ && !STROBE))
+                fail("SAMPLE and AZ not high, or STROBE not low, in idle");
             if (DONE && last_done && code_moved)
                 fail("codes moved while DONE");
         end
@@ -138,6 +168,7 @@ module furl_search_tb;
         detector.pedestal      = pedestal;
         detector.noise_rms     = noise_rms;
         detector.seed          = seed;
+        detector.memory        = 0.0;
         detector.adversary     = 1'b0;
     endtask
 
@@ -236,7 +267,7 @@ module furl_search_tb;
 
     localparam real NOISE = 105.0e-6;
 
-    integer cycles, held_cap, held_dac, i, activity, pending_seen;
+    integer cycles, held_cap, held_dac, i, activity, sample_met;
 
     initial begin
         // reset
@@ -307,13 +338,13 @@ module furl_search_tb;
         activity = 0;
         repeat (300) begin
             @(negedge CLK);
-            if (!DONE || CAP != held_cap || DAC != held_dac || AZ || SAMPLE || STROBE)
+            if (!DONE || CAP != held_cap || DAC != held_dac || !AZ || !SAMPLE || STROBE)
                 activity = activity + 1;
         end
         #13 START = 1'b0;
         repeat (20) begin
             @(negedge CLK);
-            if (!DONE || CAP != held_cap || DAC != held_dac || AZ || SAMPLE || STROBE)
+            if (!DONE || CAP != held_cap || DAC != held_dac || !AZ || !SAMPLE || STROBE)
                 activity = activity + 1;
         end
         if (activity != 0) fail("START held high past DONE changed the outputs");
@@ -336,29 +367,47 @@ module furl_search_tb;
         join
         expect_null("restart");
 
-        // START edges in mid-run, eight in a row in the coarse cap phase so one meets SAMPLE
-        pending_seen = 0;
+        // START after DONE with the hold at the detector's floor, for a new carrier and then
+        // again on the same one. The plant's hold keeps a fifth of each step for every cycle
+        // of SAMPLE. START loads cap 0, far from the null, and a one-cycle first sample
+        // would leave the hold low enough that the first compare reads the fall to cap 16
+        // as a rise.
+        bowl(200.6, 150.2, CAP_TT, DAC_TT, 100e-6, 50e-6, NOISE, 56);
+        detector.memory = 0.2;
+        for (i = 0; i < 2; i = i + 1) begin
+            if (magnitude(detector.held - detector.floor_level) > 1e-3)
+                fail($sformatf("hold at %0.2f mV before START, not at the floor", 1e3 * detector.held));
+            calibrate($sformatf("START at the floor %0d", i), cycles);
+            expect_null($sformatf("START at the floor %0d", i));
+            $display("%-24s codes %3d/%3d  null %5.1f/%5.1f  %0d cycles",
+                     $sformatf("START at the floor %0d", i), CAP, DAC, detector.cap_null, detector.dac_null, cycles);
+            repeat (20) @(posedge CLK);
+        end
+        detector.memory = 0.0;
+
+        // START edges in mid-run, eight in a row in the coarse cap phase so some meet SAMPLE.
+        // START rises 37 ns after an edge, so the third edge after it must load the codes.
+        sample_met = 0;
         for (i = 0; i < 12; i = i + 1) begin
             bowl(100.0 + 7 * i, 90.0 + 11 * i, CAP_TT, DAC_TT, 100e-6, 50e-6, NOISE, 60 + i);
             pulse_start();
             repeat ((i < 8) ? 20 + i : 300 + 97 * (i - 8)) @(posedge CLK);
             fork
                 calibrate($sformatf("mid-run restart %0d", i), cycles);
-                begin : watch_pending
-                    integer k;
-                    logic cleared;
-                    cleared = 1'b0;
-                    for (k = 0; k < 8; k = k + 1) begin
-                        @(negedge CLK);
-                        if (dut.start_pending) pending_seen = pending_seen + 1;
-                        if (CAP == 8'd0 && DAC == 8'd128) cleared = 1'b1;
-                    end
-                    if (!cleared) fail("mid-run START edge did not restart");
+                begin : watch_restart
+                    @(posedge START);
+                    repeat (2) @(posedge CLK);
+                    @(negedge CLK);
+                    if (SAMPLE) sample_met = sample_met + 1;
+                    @(posedge CLK);
+                    #1;
+                    if (CAP != 8'd0 || DAC != 8'd128 || dut.phase != COARSE_CAP || dut.count != 3'd0)
+                        fail($sformatf("mid-run START edge %0d did not restart at once", i));
                 end
             join
             expect_null($sformatf("mid-run restart %0d", i));
         end
-        if (pending_seen == 0) fail("no START edge met a SAMPLE cycle");
+        if (sample_met == 0) fail("no START edge met a SAMPLE cycle");
 
         // reset in mid-run, away from a clock edge
         bowl(75.3, 165.0, CAP_TT, DAC_TT, 100e-6, 50e-6, NOISE, 71);
@@ -366,11 +415,11 @@ module furl_search_tb;
         repeat (500) @(posedge CLK);
         #41 RST_N = 1'b0;
         #1;
-        if (CAP !== 8'd0 || DAC !== 8'd128 || DONE !== 1'b0 || AZ !== 1'b0 || SAMPLE !== 1'b0 || STROBE !== 1'b0)
+        if (CAP !== 8'd0 || DAC !== 8'd128 || DONE !== 1'b0 || AZ !== 1'b1 || SAMPLE !== 1'b1 || STROBE !== 1'b0)
             fail("reset did not clear the outputs at once");
         repeat (4) begin
             @(negedge CLK);
-            if (CAP !== 8'd0 || DAC !== 8'd128 || DONE !== 1'b0 || AZ !== 1'b0 || SAMPLE !== 1'b0 || STROBE !== 1'b0)
+            if (CAP !== 8'd0 || DAC !== 8'd128 || DONE !== 1'b0 || AZ !== 1'b1 || SAMPLE !== 1'b1 || STROBE !== 1'b0)
                 fail("outputs moved in reset");
         end
         #29 RST_N = 1'b1;
@@ -385,7 +434,7 @@ module furl_search_tb;
         activity = 0;
         repeat (50) begin
             @(negedge CLK);
-            if (DONE || CAP != 8'd0 || DAC != 8'd128 || AZ || SAMPLE || STROBE)
+            if (DONE || CAP != 8'd0 || DAC != 8'd128 || !AZ || !SAMPLE || STROBE)
                 activity = activity + 1;
         end
         if (activity != 0) fail("START held high through reset began a calibration");

@@ -23,6 +23,7 @@ module plant (
     // comparator and hold errors (V)
     real offset         = 0.0;
     real pedestal       = 0.0;
+    real memory         = 0.0;   // part of a step left after each cycle of SAMPLE
     real noise_rms      = 0.0;
     integer seed        = 1;
 
@@ -30,7 +31,7 @@ module plant (
     bit  adversary      = 1'b0;
     bit  prefer_higher  = 1'b0;
 
-    real        held;
+    real        held, target;
     logic [7:0] held_cap, held_dac;
 
     initial begin
@@ -56,7 +57,8 @@ module plant (
     // hold and latch act mid-cycle, once the logic outputs have settled
     always @(negedge CLK) begin
         if (SAMPLE) begin
-            held     = detector(CAP, DAC) + pedestal;
+            target   = detector(CAP, DAC) + pedestal;
+            held     = target + memory * (held - target);
             held_cap = CAP;
             held_dac = DAC;
         end

@@ -78,3 +78,10 @@ def test_reset_bench_runs(tmp_path):
     value, lines = logic_bench.run_bench("reset", tmp_path)
     assert value == 0
     assert not any(line.startswith("unknown_outputs") for line in lines)
+
+
+@needs_icarus
+def test_logic_bench_runs(tmp_path):
+    value, lines = logic_bench.run_bench("bench", tmp_path)
+    assert value == 0
+    assert any(line.startswith("START at the floor 0") for line in lines)

@@ -24,8 +24,15 @@ furl-null comparator input noise, estimate from .noise
 
 vdd   VDD  0  {vdd}
 vddc  VDDC 0  {vdd}
-ibd   VDD  IBD  10u
-ibp   VDDC IBP  10u
+
+* The detector and the preamplifier each take their bias from a furl_bias of their
+* own, so that the detector's mirror noise is counted with the detector.
+irfd  0    IRFD 10u
+rrfd  IRFD 0    10Meg
+XBID  IRFD NCD1 NCD2 IBD  NCD3 VDD 0 furl_bias
+irfp  0    IRFP 10u
+rrfp  IRFP 0    10Meg
+XBIP  IRFP NCP1 NCP2 NCP3 IBP  VDD 0 furl_bias
 
 vrx   RXS  0    dc 0.7 ac 1
 rrx   RXS  RX   1k
@@ -40,9 +47,15 @@ XPRE  DET  HLD  OUTP OUTN AZ AZB IBP VDDC 0 furl_preamp
 XLAT  OUTP OUTN STB  DOUT VDD 0 furl_latch
 XDL   DLOAD DOUT VDD 0 sg13g2_buf_1
 
-* Nodes that float in the amplify phase get 1 Gohm anchors, so that .noise has an
+* Nodes that float in the amplify phase get anchors, so that .noise has an
 * operating point. The anchors are noiseless and above 100 kHz carry no signal.
-ranc1 HLD      DET      1G noisy=0
+* The hold follows an ideal copy of the detector output through 1 kH (0.6 Gohm at
+* 100 kHz). A 1 Gohm anchor there carried the gate leakage of the input pair and
+* the dummy switch, about 25 pA at ff and 1.32 V, and left the hold 19 to 25 mV
+* above the detector, which cut the stage-1 gain. A hold refreshed every slot
+* never drifts that far.
+ecpy  DCPY     0        DET 0 1
+lanc  DCPY     HLD      1k
 ranc2 xpre.x2a xpre.vb2 1G noisy=0
 ranc3 xpre.x2b xpre.vb2 1G noisy=0
 ranc4 OUTP     xpre.vb3 1G noisy=0
@@ -101,12 +114,17 @@ set gain_out = "$&gain_out"
 set gain_d1 = "$&gain_d1"
 set gain_d2 = "$&gain_d2"
 
-* amplify phase: noise, less detector, hold and RX source
+* amplify phase: noise, less detector, its bias, hold and RX source
 noise v(OUTP,OUTN) vrx dec 20 1e5 1e10 1
-let out_source = onoise_total_rrx^2
-foreach dev xdet.xmf1 xdet.xmf2 xdet.xms xdet.xmb1 xdet.xmb2 xhold.xms xhold.xmd
+let out_source = onoise_total_rrx^2 + onoise_total_rrfd^2
+foreach dev xdet.xmf1 xdet.xmf2 xdet.xms xdet.xmb1 xdet.xmb2 xhold.xms xhold.xmd xbid.xmn0 xbid.xmn1
   foreach part idid flicker igig igs igd ibs ibd rgate
     let out_source = out_source + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
+  end
+end
+foreach dev xbid.xmp0 xbid.xmp3
+  foreach part idid flicker igig igs igd ibs ibd rgate
+    let out_source = out_source + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
   end
 end
 let amplify_in = (onoise_total^2 - out_source) / $gain_out^2

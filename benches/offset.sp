@@ -11,10 +11,11 @@ furl-null residual comparator offset after auto-zero, by bisection
 * so the comparator's own disturbance of the hold counts as offset. The offset is
 * that input at the decision threshold (positive when DOUT needs live > held).
 
-* Gear integration and a 1 Tohm shunt on every node, because the time step
-* collapses in some mismatch samples when the latch regenerates. The shunt moves the
-* hold by less than 1 uV in a trial.
-.option method=gear rshunt=1e12
+* Gear integration at a tighter relative tolerance and a 1 Tohm shunt on every
+* node, because the time step collapses in some mismatch samples when the latch
+* regenerates from an input near its threshold, which the bisection seeks out. The
+* shunt moves the hold by less than 1 uV in a trial.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .param delta = 0
 
@@ -25,12 +26,12 @@ furl-null residual comparator offset after auto-zero, by bisection
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd   VDD  0  {vdd}
-ibd   VDD  IBD  10u
-ibp   VDD  IBP  10u
-rbd   VDD  IBD  10meg   $ output resistance of the furl_bias mirror
-rbp   VDD  IBP  10meg
+iref  0    IREF 10u
+rref  IREF 0    10Meg
+XBIAS IREF NCRX NCDAC IBD IBP VDD 0 furl_bias
 
 * wire load estimate
+ciref IREF 0    50f   $ 200 um of reference line from the pin
 cibd  IBD  0    50f   $ 200 um of bias line from furl_bias
 cibp  IBP  0    50f
 
@@ -94,7 +95,8 @@ repeat 14
   tran 1n 810n
   meas tran held find v(HLD) at=150n
   meas tran live find v(DET) at=695n
-  meas tran dout find v(DOUT) at=805n
+  * DOUT is read before the strobe falls, because the latch output returns to zero with it.
+  meas tran dout find v(DOUT) at=795n
   meas tran supply find v(VDD) at=805n
   let input = live - held
   let win = dout gt (supply / 2)

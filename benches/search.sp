@@ -5,10 +5,11 @@
 .include benches/frontend.inc
 .param fc=915e6 vemf=0.448
 
-* A 1 Tohm shunt on every node, because without it the operating point at
-* slow_cold fails gmin and source stepping and falls back to a transient one. It
-* also sets the start of the floating hold, which the first sample does not wholly
-* clear.
+* A 1 Tohm shunt on every node. d_cosim holds every logic output low through the
+* operating point, whatever the logic's reset drives, so the hold and the offset
+* storage nodes float there, and without the shunt the operating point at
+* slow_cold fails gmin and source stepping. The logic's reset then raises SAMPLE
+* and AZ at the first step.
 .option rshunt=1e12
 
 * supplies and reference

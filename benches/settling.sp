@@ -27,8 +27,9 @@ furl-null preamplifier settling in its amplify cycle
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd   VDD  0  {vdd}
-ibd   VDD  IBD  10u
-ibp   VDD  IBP  10u
+iref  0    IREF 10u
+rref  IREF 0    10Meg
+XBIAS IREF NCRX NCDAC IBD IBP VDD 0 furl_bias
 
 * wire load estimate
 cibd  IBD  0    50f   $ 200 um of bias line from furl_bias

@@ -84,6 +84,10 @@ crossings: $(GDS)
 	    test -s build/crossings/$$bench-$$case/spec/values.csv || exit 1; \
 	  done; \
 	done
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) hold --corner $$corner --out build/crossings/hold-$$corner -j 1 >/dev/null; \
+	  test -s build/crossings/hold-$$corner/spec/values.csv || exit 1; \
+	done
 	$(PYTHON) scripts/crossings_report.py
 
 # DAC settling after a code step into the tuning gates, at the four corners

@@ -145,6 +145,7 @@ if step_rise gt 1e-3 and step_fall gt 1e-3
   echo "memory_fall_pct = $&memory_fall"
 else
   echo "detector step under 1 mV, no memory figure"
+  quit 1
 end
 
 * pedestal after the dummy, and droop over the next 2 us, carrier off and the

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -22,6 +23,13 @@ BENCHES = {
     "hold": "furl_detector and furl_hold",
     "comparator": "furl_preamp and furl_latch",
 }
+# figures that the architecture bounds and no row reads, taken from the run's log,
+# at the crossings and at the four corners of the main configuration
+PRINTED = {
+    "hold": {"memory_rise_pct": ("one-cycle sample memory, rising step", 20.0),
+             "memory_fall_pct": ("one-cycle sample memory, falling step", 20.0)},
+}
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 CASES = {
     "fast_hot_low": "ff, 1.08 V, 105 C, bcs passives",
     "slow_bcs": "ss, 1.08 V, 105 C, bcs passives",
@@ -40,6 +48,17 @@ def values(bench, case):
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; run 'make crossings' first")
     return {row["row"]: float(row["value"]) for row in csv.DictReader(path.open())}
+
+
+def printed(bench, case, name):
+    """A figure that the bench printed as 'name = number' in its run's log."""
+    path = ROOT / "build" / "crossings" / f"{bench}-{case}" / "spec" / bench / case / "run.log"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run 'make crossings' first")
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", path.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path} gives {len(found)} values of {name}, not one")
+    return float(found[0])
 
 
 def verdict(spec, value):
@@ -95,6 +114,19 @@ def main():
                 lines += [f"   * - {block}", f"     - {bench}", f"     - {case}", f"     - {spec['name']}",
                           f"     - {value:.4g} {spec.get('unit', '')}".rstrip(), f"     - {limit_text(spec)}",
                           f"     - {result}"]
+    lines += ["", "Figures that the architecture bounds and no row of the specification reads are listed below,",
+              "at the crossings and at the four sign-off corners.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - bench", "     - case", "     - figure", "     - value", "     - bound", "     - result"]
+    for bench, figures in PRINTED.items():
+        for case in [*CASES, *CORNERS]:
+            for name, (text, bound) in figures.items():
+                value = printed(bench, case, name)
+                result = "met" if value <= bound else "missed"
+                if result == "missed":
+                    missed.append(f"{name} at {case}")
+                lines += [f"   * - {bench}", f"     - {case}", f"     - {text} (%)", f"     - {value:.3g}",
+                          f"     - ≤ {bound:g}", f"     - {result}"]
     OUTPUT.write_text("\n".join(lines) + "\n")
     print(f"wrote {OUTPUT.relative_to(ROOT)}; missed: {', '.join(missed) or 'none'}")
 

@@ -273,3 +273,79 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
      - Reset in mid-run returns the logic to idle, and START held high through reset starts nothing. Each has a logic bench case with that stated end. The plant with its parameters from a fixed case is not built yet.
      - logic bench cases
      - reset and START cases: run in CI; model plant: not built yet
+
+6. Review of the drawn core
+---------------------------
+
+The drawn core and the corner repairs were reviewed as built, and the plan was revised after it (E1 to E12). R4 and R5 of section 1 are restated there as E5 and E1. The findings are listed below with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - run
+   * - E1
+     - The bank's wiring, which the capacitance-only extraction leaves out, adds about 3.3 mS of shunt conductance near the trimmed codes at 915 MHz (bit 7's switch node 22.5 ohm, R 5.24 ohm at code 255), more than the tuning resistor can take back.
+     - fatal
+     - Each column of bits 5 to 7 has its own switch section under it, fed from both ends through via arrays. T and R are wide straps pinned at the centre, the fixed part is two MIMs on full-width straps, and the fixed part is 41 fF smaller for the wiring's added N-to-R and T-to-R capacitance (doc/failures.rst, entry 33).
+     - the wiring check of the built GDS (make test), the 'tool:' row in signoff/pending, the capbank and null rows on the same GDS, the tune bench with the extracted resistances added at slow_hot, fast_cold and slow_bcs
+     - wiring check: run in CI; capbank and null: extracted, in CI; tune with the resistances: once, outside CI, every null above 60 dB with the DAC 89 to 148
+   * - E2
+     - The linearity figure is set by the time step and by how deep the null happens to be, and the tuning gates are not carried into the window.
+     - serious
+     - r from AC, d from the -6 dBm window less AC at the warped frequency, each phasor against its own source, VG, G1 and G2 carried into the window, N and B printed (entry 36). Known-answer tests carry phase in both orders.
+     - linearity row at slow_hot; one run with the -20 dBm windows; one run at 2.5 ps
+     - all three run on the extracted core (entry 36); the row is missed and open in signoff/pending
+   * - E3
+     - Each tuning gate bar runs under the far device's risers, about 2 % of its capacitance to the wrong end, and the finger row has no end dummies.
+     - serious
+     - Each gate bar under its own risers, 1 um from the buses, a dummy finger at each end (entry 35).
+     - tuning rows on the extracted tuning resistor, linearity row
+     - tuning: extracted, in CI; linearity: in CI, missed
+   * - E4
+     - A failed operating point passes silently, since no bench catches ngspice's fall-back to a transient one.
+     - serious
+     - Every deck bench runs scripts/log_check.py on its log, and the command benches check every ngspice output, so a run with 'Transient op started' fails. A test feeds that line to both.
+     - every bench at its corners; test_log_check
+     - run in CI
+   * - E6
+     - The amplifier's 1 mA runs in one 0.5 um riser, the sink returns through 42 ohm of ptap Metal1, and the reference finger is an island.
+     - serious
+     - Every source row joined on one plate through via arrays, a 3 um Metal1 and Metal2 VSS bus pinned at the centre, the reference fingers inside the sink's diffusion with dummies, current densities to the kit's rule (SG13G2 Process Specification, section 2.15) (entry 34).
+     - LVS, the wiring check of S and VSS, the gain and rx_match rows
+     - run in CI, extracted
+   * - E8
+     - The linearity change and the gain's division by Vemf/2 have no known-answer test.
+     - moderate
+     - Both are functions with tests: 60 against 70 dB reads -10 dB, 0.5 V against a Vemf/2 of 0.5 V reads 0 dB, and the phase cases of E2.
+     - tests/test_rejection.py
+     - run in CI
+   * - E9
+     - The README and the failures log gave different runs for the linearity figure, and the failures log claimed both-end feeds that the drawing did not have.
+     - minor
+     - Each figure names its run. Entry 31 now says what its drawing had, and the bank of entry 33 feeds both ends through via arrays.
+     - reading the README and doc/failures.rst
+     - done in this revision
+   * - E10
+     - Metal density in the bank is 0.7 to 18.7 % against the kit's minimum, and the dummy ring is tied to T.
+     - minor
+     - The ring is on VSS. Fill-blocking layers broke Magic's extraction (entry 33), so the fill rule is stated in the datasheet for the integrator.
+     - datasheet, layout section
+     - stated
+   * - E11
+     - The CPU table no longer fits the measured runs.
+     - serious
+     - The table is re-priced (architecture, verification section). The linearity bench needs only its -6 dBm windows and AC references. A settled rejection window was timed at tt before the model's work.
+     - CPU times in the README, core-minutes of CI
+     - see the README's run times
+   * - E12
+     - `make search` in a fresh clone stops with no GDS.
+     - moderate
+     - make search, make test and every design run build the GDS that they read.
+     - the two commands in a fresh clone with an empty HOME
+     - see the README's run times

@@ -185,9 +185,10 @@ A 100 ns slice of the whole transient (bench slice, tt) took about 42 s of CPU b
 32. First compare lost to a low hold start at slow_cold
 -------------------------------------------------------
 
+
 The CI run with the drawn blocks of entry 31 failed search_fall and search_steps at slow_cold. The search took one step and gave no fourth strobe. With the redrawn amplifier the operating point of the whole transient at slow_cold failed gmin and source stepping again (entry 19) and fell back to a transient one, which left the floating hold at 0.20 V, well under the detector's 0.37 V. A copy of the search deck that wrote the detector, hold and control waveforms showed the rest. The 0.6 um sample switch, at 1.08 V and -40 C, still left the hold 10 mV under the detector as SAMPLE fell, and 18 mV under its recovered output (0.3527 against 0.3716 V). The first compare (cap 16 against cap 0) then read the 15 mV fall as a rise. The same deck with the amplifier of the earlier drawing converged and took four steps (85.6 mV), and so did the one with the schematic tuning resistor (87.4 mV), because their hold started high. Design review finding R4 had held that a hold starting low is charged within the sample, and at slow_cold that was wrong.
 
-A sample switch of 2.4 um with a 1.2 um dummy was tried. From a hold forced to about 0.2 V at the start (copies of the search deck to 1.8 us at slow_cold, outside CI) it left 5 mV against 20 mV for the 0.6 um switch, and the first compare read the fall. The 5 mV that remains is the detector's own recovery from the charge that the hold takes. The search then took four steps at every corner. But the wider switch lowered the preamplifier's stage-1 gain at the ff, 1.32 V, -40 C crossing with wcs passives from 13.2 to 9.3, and comparator_noise there rose from 66.4 to 115.4 uV rms against 100 (comparator bench). The cause of that was not found in this stop, so the switch was not taken. The two search rows stay open at slow_cold in signoff/pending, and the fix waits for a sample path that settles from either side without loading the preamplifier.
+A sample switch of 2.4 um with a 1.2 um dummy was tried. From a hold forced to about 0.2 V at the start (copies of the search deck to 1.8 us at slow_cold, outside CI) it left 5 mV against 20 mV for the 0.6 um switch, and the first compare read the fall. The 5 mV that remains is the detector's own recovery from the charge that the hold takes. The search then took four steps at every corner. But the wider switch lowered the preamplifier's stage-1 gain at the ff, 1.32 V, -40 C crossing with wcs passives from 13.2 to 9.3, and comparator_noise there rose from 66.4 to 115.4 uV rms against 100 (comparator bench). The cause of that was not found in this stop, so the switch was not taken. The two search rows stay open at slow_cold in signoff/pending, and the fix waits for a sample path that settles from either side without loading the preamplifier. The operating point of entry 37 and the tracking hold of entry 39 closed it, and entry 38 found the noise's cause.
 
 33. Cap bank wiring hidden by the extraction
 --------------------------------------------
@@ -221,3 +222,23 @@ One run with the -20 dBm windows as well (bench linearity_windows, slow_hot, ext
 
 At tt, which the row does not name, the same bench reads N of 75.9 and 68.7 dB and B of 54.5 and 56.7 dB, so the rejection at -6 dBm at the small-signal codes is 53.8 dB at 866 MHz and 56.3 dB at 915 MHz (bench linearity, tt). The two settled -6 dBm windows there took 155.5 and 257.2 s of CPU, which prices a settled rejection window (architecture, verification section).
 
+
+37. Operating point of the whole transient failed at slow_cold again
+--------------------------------------------------------------------
+
+The whole transient at slow_cold fell back to a transient operating point after gmin and source stepping had failed (entry 32). Copies of the search deck that solved the operating point alone found the node. With the logic's outputs held by fixed sources the operating point converged, and it also converged with the logic in place and only the bridge that reads DOUT fed from a fixed source. The latch's set-reset output has no defined DC state, and each crossing of the bridge's 0.6 V threshold during the Newton iterations counted as an event, so the iterations never settled. Raising AZ in reset could not help, because d_cosim holds every logic output at zero until the first time step. The latch output now returns to zero while the strobe is low, and the logic takes the decision on the edge that ends the strobe. The operating point converges by dynamic gmin stepping at all four corners, and the search takes four steps at every corner (search bench, four corners, extracted core, before the tuning changes of entry 41): falls of 63.7, 68.2, 79.4 and 50.8 mV at tt, slow_hot, slow_cold and fast_cold. Without the 1 Tohm hold shunt the slow_cold operating point still fails, so the shunt stays.
+
+38. Comparator noise raised by the hold's anchor
+------------------------------------------------
+
+This is the cause left open in entry 32. The comparator bench tied the hold to the detector output through a noiseless 1 Gohm resistor. At ff, 1.32 V and -40 C with wcs passives, the gate leakage of the stage-1 input device (17 pA) and of the dummy switch (9 pA, gate at VDD) flowed through it, so the hold sat 25.2 mV above the detector (19.1 mV with the 0.6 um switch). The stage-1 gain then fell from 16.0 to 9.3 and the noise rose to 115.4 uV rms. A hold that is refreshed every slot never drifts that far. The hold now follows a copy of the detector output through 1 kH, which anchors its DC and leaves it open at the noise frequencies, and both switch widths give 50.9 uV there (comparator bench, fast_wcs crossing). The comparator and hold benches also take their bias through furl_bias from IREF with its 10 Mohm, as the canceller does.
+
+39. One-cycle sample memory near its limit at slow_hot
+------------------------------------------------------
+
+The logic now holds SAMPLE high in reset and idle, and through every slot that only samples, so the hold tracks the detector and only the sample after a strobe lasts one cycle. The hold bench measures what that sample misses, with a 915 MHz carrier at the RX drain through the mixer load, the logic's slot timing from kit-cell drivers and a step of about one probe pair (2 to 4 mV at the detector). With the 0.6 um switch it missed 18.9 % of a rising step and 19.8 % of a falling one at slow_hot, and 20.2 % of a 10 mV step. The switch set most of it. The switch is now 2.4 um with a 1.2 um dummy, and the memory is 7.1 and 10.1 % at slow_hot and 10.1 % or less at every corner and crossing (hold bench, doc/crossings.rst). The first sample after START no longer reads a floating hold, so the tt fall of the search dropped from 72.7 to 63.7 mV (entry 22).
+
+40. Offset samples stalled at the strobe
+----------------------------------------
+
+With the return-to-zero latch of entry 37 and the bias from furl_bias, 3 of the 16 offset samples stopped with 'timestep too small' at the strobe, at IREF. Trapezoidal integration left 2 stalled, and 1 pF on IREF did not help. The bench now runs Gear at a relative tolerance of 1e-4, and all 16 samples finish at 41.0 uV sigma (offset bench, tt, 297 s of CPU). One sample read -90.8 uV with the set-reset latch at the default tolerance, -49.1 uV at 1e-4 and -3.3 uV with the return-to-zero latch at 1e-4, and the parts of that difference were not run apart.

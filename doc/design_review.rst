@@ -115,17 +115,17 @@ The findings of the review and the second reading are listed below.
      - logic bench case with START held past DONE
      - run in CI
    * - R4
-     - The first sample after reset keeps part of the hold's start. From a start above the detector it kept 10 to 24 mV (tt), because the follower pulls its output and the hold down with its 5 uA sink only. From a start below, at slow_cold, the 0.6 um sample switch left 18 to 20 mV, and the first compare read a rise, so the search stopped after one step (doc/failures.rst, entry 32). A later sample in which the detector falls should keep part of the step in the same way (not run yet).
+     - (restated as E5) The first sample after reset keeps part of the hold's start. From a start above the detector it kept 10 to 24 mV (tt), because the follower pulls its output and the hold down with its 5 uA sink only. From a start below, at slow_cold, the 0.6 um sample switch left 18 to 20 mV, and the first compare read a rise, so the search stopped after one step (doc/failures.rst, entry 32). A later sample in which the detector falls should keep part of the step in the same way (not run yet).
      - serious
      - Open. A 2.4 um switch left 5 mV from a low start and the search took four steps, but it raised comparator_noise at the ff, 1.32 V, -40 C crossing to 115.4 uV rms, so it was not taken. The search rows at slow_cold are listed in signoff/pending.
      - search bench at four corners, whose slow_cold operating point falls back to a transient one and starts the hold at 0.20 V; copies of the search deck with the hold forced low; two runs of the search deck to 1.3 us from two start states of the hold (section 4)
-     - search bench run in CI on the extracted core, missed at slow_cold; the forced runs outside CI at slow_cold; the 1.3 us runs on the schematic at tt, outside CI
+     - closed as E5 (section 6)
    * - R5
-     - The bank's unit wiring (0.2 um Metal3 bit lines and Metal4 column lines) adds series resistance that the capacitance-only extraction leaves out. An estimate from the drawn widths and lengths at 88 mohm a square gives about 0.85 mS at 915 MHz for bit 7 alone, against 0.08 to 0.12 mS for the switches at the null in the conductance budget.
+     - (restated as E1) The bank's unit wiring (0.2 um Metal3 bit lines and Metal4 column lines) adds series resistance that the capacitance-only extraction leaves out. An estimate from the drawn widths and lengths at 88 mohm a square gives about 0.85 mS at 915 MHz for bit 7 alone, against 0.08 to 0.12 mS for the switches at the null in the conductance budget.
      - major
      - Not changed yet. One run of the bank with Magic's resistance extraction (parasitics "rc", capbank bench, tt) gave 4.16 pF and 8.67 mS at code 255, against 5.02 pF and 0.39 mS with capacitance only. That netlist also holds wire resistors of up to 818 kohm between points of one switch node, which none of its drawn layers can give at its sheet resistance, so the run is not taken as a figure. Wider bit lines, with a resistance extraction that can be trusted on the array, come with the next revision of the bank.
      - capbank bench with the bank's wire resistance; tune bench at four corners
-     - estimate and one rc run at tt outside CI; open in signoff/pending
+     - closed as E1 (section 6)
    * - R6
      - The DAC output settles through its tap resistance into the tuning gates, and no row checks it, because the whole transient moves only the cap code. A one-code step (135 to 136) keeps 0.3 to 4.4 % of its size at the strobe, 500 ns after the code moves, and the fine search's probe pair (96 to 160) keeps 0.6 to 1.5 %. A pair with more gate, as the linearity fix needs, keeps up to 28 and 25 %.
      - minor
@@ -313,12 +313,24 @@ The drawn core and the corner repairs were reviewed as built, and the plan was r
      - Every deck bench runs scripts/log_check.py on its log, and the command benches check every ngspice output, so a run with 'Transient op started' fails. A test feeds that line to both.
      - every bench at its corners; test_log_check
      - run in CI
+   * - E5
+     - The hold floats in reset, and a one-cycle sample at slow_cold leaves about 11 % of its step, so a START after DONE finds the hold at the detector's floor and the first compare reads a rise.
+     - serious
+     - SAMPLE and AZ high in reset and idle, every sample-only slot samples from its first settling cycle, a START in idle enters that slot at once. The sample switch is 2.4 um with a 1.2 um dummy (doc/failures.rst, entries 37 to 39). The latch output returns to zero, so the operating point converges at every corner. AZ and SAMPLE are now high together in reset, idle and the sample-only slots, where both preamplifier inputs sit on the tracking hold. STROBE never overlaps either, which the logic bench asserts.
+     - search rows at four corners; logic bench phase checks and its case of START after DONE at the floor; the hold bench's memory at every corner and crossing
+     - search and logic bench: run in CI; memory at the crossings: doc/crossings.rst
    * - E6
      - The amplifier's 1 mA runs in one 0.5 um riser, the sink returns through 42 ohm of ptap Metal1, and the reference finger is an island.
      - serious
      - Every source row joined on one plate through via arrays, a 3 um Metal1 and Metal2 VSS bus pinned at the centre, the reference fingers inside the sink's diffusion with dummies, current densities to the kit's rule (SG13G2 Process Specification, section 2.15) (entry 34).
      - LVS, the wiring check of S and VSS, the gain and rx_match rows
      - run in CI, extracted
+   * - E7
+     - Bare 10 uA sources feed the comparator and hold benches, so the noise leaves out the mirrors and no source has a finite output resistance.
+     - moderate
+     - The hold, comparator, offset and settling benches take their bias through furl_bias from IREF with its 10 Mohm (entry 38).
+     - comparator_noise and hold rows
+     - run in CI
    * - E8
      - The linearity change and the gain's division by Vemf/2 have no known-answer test.
      - moderate

@@ -13,12 +13,15 @@ furl-null detector transfer curve at 915 MHz
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and RX amplifier drain
+* Supplies, bias and RX amplifier drain
 * ------------------------------------------------------------------------------
 
 vdd   VDD  0  {vdd}
-ibd   VDD  IBD  10u
-ibp   VDD  IBP  10u
+
+* bias from IREF through the mirrors
+iref  0    IREF 10u
+rref  IREF 0    10Meg
+XBIAS IREF NCRX NCDAC IBD IBP VDD 0 furl_bias
 
 vrx   RXS  0    dc 0.7 sin(0.7 {amp} 915e6)
 rrx   RXS  RX   1k

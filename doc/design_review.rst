@@ -141,7 +141,7 @@ The operating bench was run once at each corner, outside CI, with `make operatin
 3. Detector curve (D8)
 ----------------------
 
-The detector transfer curve was run once at typical on the schematic (bench detector_curve). Its fitted square-law coefficient is 5.0 per volt squared, against the 5.4 that 1/(4*n^2*UT) gives at 27 C, so the budget's weaker figure holds.
+The detector transfer curve was run once at typical on the schematic (bench detector_curve). Its fitted square-law coefficient is 5.0 per volt squared, against the 5.4 that 1/(4*n^2*UT) gives at 27 C, so the budget's weaker figure holds. With the bias taken from IREF through furl_bias and the 2.4 um sample switch of doc/failures.rst, entry 39, the same bench gives 4.71 per volt squared (detector_curve, tt, schematic), 13 % under 5.4. The decision budget of the architecture rests on 5.4, so its margins shrink by that much at typical, and the model reads the curve at each corner rather than the budget's constant.
 
 4. Whole-transient time (D10)
 -----------------------------

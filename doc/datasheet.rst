@@ -96,12 +96,12 @@ The canceller is specified from 1.08 to 1.32 V and from -40 to 105 C. Calibratio
 3. Calibration
 --------------
 
-START (a synchronised rising edge) clears the codes to cap 0 and DAC 128. A coarse cap search steps by 16 until the detector output rises, and a fine cap search then compares the probe pair c-4 and c+4 in both orders. The DAC is searched the same way from 128 with a probe pair of 32, coarse steps of 16 and fine steps of 1, and a last fine cap search follows. The centre moves only when both orders agree, so comparator offset and hold pedestal make a symmetric dead band rather than a bias. Each decision takes 6 cycles after a code change: 3 with the preamplifier in auto-zero, 1 in which it amplifies and 1 to strobe the latch. A sample takes 2 more. SAMPLE always falls a cycle before a code changes. The worst case is 1270 cycles from START to DONE, against the 2048 that the specification allows (logic bench, Icarus).
+START (a synchronised rising edge) clears the codes to cap 0 and DAC 128. A coarse cap search steps by 16 until the detector output rises, and a fine cap search then compares the probe pair c-4 and c+4 in both orders. The DAC is searched the same way from 128 with a probe pair of 32, coarse steps of 16 and fine steps of 1, and a last fine cap search follows. The centre moves only when both orders agree, so comparator offset and hold pedestal make a symmetric dead band rather than a bias. Each decision takes 6 cycles after a code change: 3 with the preamplifier in auto-zero, 1 in which it amplifies and 1 to strobe the latch. A sample takes 2 more. SAMPLE always falls a cycle before a code changes. SAMPLE is high in reset and idle, so the hold tracks the detector, and a slot that only samples (the first after START and the first of each phase) keeps it high from its first settling cycle, so only the sample after a strobe lasts one cycle. That sample keeps 10.1 % or less of the step that it replaces at every corner and crossing (hold bench, schematic, doc/crossings.rst). The worst case is 1270 cycles from START to DONE, against the 2048 that the specification allows (logic bench, Icarus).
 
 4. Performance
 --------------
 
-The figures below come from `signoff run signoff/furl.toml` at the four corners of section 2, in the CI run of the README, with the specification's limits. The source column says whether the bench simulates the extracted core (the cap bank, the tuning resistor and the RX amplifier from their layouts, the other blocks from their schematics) or the schematic alone. The typical column is tt, and the worst corner is the one nearest its limit. search_fall has no figure at slow_cold, where the search stopped after one step, so its figures at the other corners are read from the run's logs. No figure comes from the model yet.
+The figures below come from `signoff run signoff/furl.toml` at the four corners of section 2, in the CI run of the README, with the specification's limits. The source column says whether the bench simulates the extracted core (the cap bank, the tuning resistor and the RX amplifier from their layouts, the other blocks from their schematics) or the schematic alone. The typical column is tt, and the worst corner is the one nearest its limit. No figure comes from the model yet.
 
 .. list-table::
    :header-rows: 1
@@ -117,91 +117,91 @@ The figures below come from `signoff run signoff/furl.toml` at the four corners 
      - null
      - extracted core
      - 748.3
-     - 784.4 (fast_cold)
+     - 784.1 (fast_cold)
      - ≤ 825
      - met
    * - null_high (MHz)
      - null
      - extracted core
-     - 1195
-     - 1151 (slow_cold)
+     - 1204
+     - 1161 (slow_cold)
      - ≥ 985
      - met
    * - gain (dB)
      - gain
      - extracted core
-     - 6.317
-     - 6.025 (slow_hot)
+     - 6.453
+     - 5.944 (slow_hot)
      - ≥ 4
      - met
    * - tx_loss (dB)
      - txloss
      - extracted core
-     - 3.243
-     - 3.297 (slow_cold)
+     - 3.193
+     - 3.209 (slow_hot)
      - ≤ 4.5
      - met
    * - linearity (dB)
      - linearity
      - extracted core
      - 
-     - -10.05 (slow_hot)
+     - -1.271 (slow_hot)
      - ≥ -3
-     - missed
+     - met
    * - supply_current (mA)
      - search
      - extracted core
-     - 1.228
-     - 1.228 (tt)
+     - 1.23
+     - 1.23 (tt)
      - ≤ 2
      - met
    * - search_fall (mV)
      - search
      - extracted core
-     - 72.67
-     - no figure (slow_cold), 54.47 (fast_cold) of the other three
+     - 62.39
+     - 49.45 (fast_cold)
      - ≥ 1
-     - missed
+     - met
    * - search_steps (steps)
      - search
      - extracted core
      - 4
-     - 1 (slow_cold)
+     - 4 (tt)
      - ≥ 4
-     - missed
+     - met
    * - cancel_tt (dB)
      - tune
      - extracted core
-     - 71.52
-     - 71.52 (tt)
+     - 58.41
+     - 58.41 (tt)
      - ≥ 40
      - met
    * - cancel (dB)
      - tune
      - extracted core
-     - 71.52
-     - 61.01 (fast_cold)
+     - 58.41
+     - 57.38 (slow_cold)
      - ≥ 40
      - met
    * - capbank_min (pF)
      - capbank
      - extracted core
-     - 1.785
-     - 1.785 (tt)
+     - 1.756
+     - 1.756 (tt)
      - ≤ 1.8
      - met
    * - capbank_max (pF)
      - capbank
      - extracted core
-     - 5.02
-     - 5.02 (tt)
+     - 5.021
+     - 5.021 (tt)
      - ≥ 4.8
      - met
    * - tuning_low (ohm)
      - tuning
      - extracted core
      - 209.3
-     - 234.4 (slow_hot)
+     - 234.3 (slow_hot)
      - ≤ 258.75
      - met
    * - tuning_high (ohm)
@@ -221,29 +221,29 @@ The figures below come from `signoff run signoff/furl.toml` at the four corners 
    * - rx_match (dB)
      - match
      - extracted core
-     - 12.35
-     - 11.56 (fast_cold)
+     - 12.29
+     - 11.51 (fast_cold)
      - ≥ 10
      - met
    * - hold_cap (pF)
      - hold
      - schematic
-     - 3.187
-     - 2.886 (fast_cold)
+     - 3.19
+     - 2.869 (fast_cold)
      - ≥ 2.5
      - met
    * - comparator_noise (uV rms)
      - comparator
      - schematic
-     - 61.41
-     - 70.33 (slow_hot)
+     - 60.55
+     - 69.96 (slow_hot)
      - ≤ 100
      - met
-   * - comparator_offset (uV sigma, 16 samples)
+   * - comparator_offset (uV)
      - offset
      - schematic
-     - 62.18
-     - 62.18 (tt)
+     - 41.03
+     - 41.03 (tt)
      - ≤ 150
      - met
    * - servo_stability (deg)
@@ -270,13 +270,18 @@ The figures below come from `signoff run signoff/furl.toml` at the four corners 
    * - gain_stretch (dB)
      - gain
      - extracted core
-     - 6.317
-     - 6.025 (slow_hot)
+     - 6.453
+     - 5.944 (slow_hot)
      - ≥ 7
      - missed (stretch)
 
 
-5. Open items
+5. Layout
+---------
+
+The cap bank, the tuning resistor and the RX amplifier are drawn, and their areas and views are in the README. The bank is drawn without metal fill. Its metal density over its 225 by 205 um outline is 1.2 % on Metal1, 4.7 % on Metal2, 5.9 % on Metal3, 19 % on Metal4, 23 % on Metal5 and 27 % on TopMetal1. Chip fill must be blocked over the whole outline on Metal1 to TopMetal1 at the level above, and the density made up outside it, because fill among the units couples unevenly to the switch nodes and unbalances the binary steps.
+
+6. Open items
 -------------
 
-Every item still open is listed in signoff/pending with its reason. The rejection, calibration and agreement rows wait for the model, and the slack and routing rows for the flow script. The linearity row misses at slow_hot, because the tuning resistor's triode pair moves its conductance with the carrier. At slow_cold the search stops after one step when the hold starts below the detector, because the sample switch leaves the first sample short. The bank's wire resistance, which the capacitance-only extraction leaves out, has not been simulated.
+Every item still open is listed in signoff/pending with its reason. The rejection, calibration and agreement rows wait for the model, and the slack and routing rows for the flow script. The linearity row is met at slow_hot with little margin, because the tuning resistor's triode pair still moves its conductance with the carrier (balance change 61.3 dB at 866 MHz) and the row is met only while the trimmed codes give a null no deeper than about that. The wiring resistance of the drawn core, which the capacitance-only extraction leaves out, is held by the project's own check and is inside its budget.

@@ -137,6 +137,13 @@ def window(carrier, level_dbm, cap, dac, tag, step):
 # Bench
 # ------------------------------------------------------------------------------
 
+def step_seconds(text):
+    """A window step given in picoseconds, as '2.5p'."""
+    if not text.endswith("p"):
+        raise ValueError(f"a window step is given in picoseconds, as 2.5p, not {text!r}")
+    return float(text.removesuffix("p")) * 1e-12
+
+
 def child_cpu_s():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
@@ -150,8 +157,7 @@ def main(arguments):
     the same linear circuit, so the step's error cancels. With --windows the -20 dBm window
     is run too, and d from the two windows is printed beside it.
     """
-    step = float(arguments[arguments.index("--step") + 1].removesuffix("p")) * 1e-12 \
-        if "--step" in arguments else WINDOW_STEP
+    step = step_seconds(arguments[arguments.index("--step") + 1]) if "--step" in arguments else WINDOW_STEP
     with trim.Trim() as evaluate:
         best = trim.search(evaluate, front.CARRIERS)
         small = {carrier: ac_residual(evaluate.phasor(best[carrier][:2], carrier)) for carrier in best}

@@ -202,3 +202,9 @@ def test_gain_of_half_the_emf_is_zero_db():
 def test_gain_needs_an_amplitude():
     with pytest.raises(ValueError):
         gain.ant_rx_gain_db(0.0)
+
+
+def test_window_step_in_picoseconds():
+    assert linearity.step_seconds("2.5p") == pytest.approx(2.5e-12)
+    with pytest.raises(ValueError):
+        linearity.step_seconds("2.5e-12")

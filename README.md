@@ -32,31 +32,31 @@ Each figure below names the bench that made it and its source: the extracted cor
 
 | row | bench | source | tt | worst corner | limit | status |
 |---|---|---|---|---|---|---|
-| null_low (MHz) | null | extracted core | 748.3 | 784.4 (fast_cold) | ≤ 825 | met |
-| null_high (MHz) | null | extracted core | 1195 | 1151 (slow_cold) | ≥ 985 | met |
-| gain (dB) | gain | extracted core | 6.317 | 6.025 (slow_hot) | ≥ 4 | met |
-| tx_loss (dB) | txloss | extracted core | 3.243 | 3.297 (slow_cold) | ≤ 4.5 | met |
-| linearity (dB) | linearity | extracted core |  | -10.05 (slow_hot) | ≥ -3 | missed |
-| supply_current (mA) | search | extracted core | 1.228 | 1.228 (tt) | ≤ 2 | met |
-| search_fall (mV) | search | extracted core | 72.67 | no figure (slow_cold), 54.47 (fast_cold) of the other three | ≥ 1 | missed |
-| search_steps (steps) | search | extracted core | 4 | 1 (slow_cold) | ≥ 4 | missed |
-| cancel_tt (dB) | tune | extracted core | 71.52 | 71.52 (tt) | ≥ 40 | met |
-| cancel (dB) | tune | extracted core | 71.52 | 61.01 (fast_cold) | ≥ 40 | met |
-| capbank_min (pF) | capbank | extracted core | 1.785 | 1.785 (tt) | ≤ 1.8 | met |
-| capbank_max (pF) | capbank | extracted core | 5.02 | 5.02 (tt) | ≥ 4.8 | met |
-| tuning_low (ohm) | tuning | extracted core | 209.3 | 234.4 (slow_hot) | ≤ 258.75 | met |
+| null_low (MHz) | null | extracted core | 748.3 | 784.1 (fast_cold) | ≤ 825 | met |
+| null_high (MHz) | null | extracted core | 1204 | 1161 (slow_cold) | ≥ 985 | met |
+| gain (dB) | gain | extracted core | 6.453 | 5.944 (slow_hot) | ≥ 4 | met |
+| tx_loss (dB) | txloss | extracted core | 3.193 | 3.209 (slow_hot) | ≤ 4.5 | met |
+| linearity (dB) | linearity | extracted core |  | -1.271 (slow_hot) | ≥ -3 | met |
+| supply_current (mA) | search | extracted core | 1.23 | 1.23 (tt) | ≤ 2 | met |
+| search_fall (mV) | search | extracted core | 62.39 | 49.45 (fast_cold) | ≥ 1 | met |
+| search_steps (steps) | search | extracted core | 4 | 4 (tt) | ≥ 4 | met |
+| cancel_tt (dB) | tune | extracted core | 58.41 | 58.41 (tt) | ≥ 40 | met |
+| cancel (dB) | tune | extracted core | 58.41 | 57.38 (slow_cold) | ≥ 40 | met |
+| capbank_min (pF) | capbank | extracted core | 1.756 | 1.756 (tt) | ≤ 1.8 | met |
+| capbank_max (pF) | capbank | extracted core | 5.021 | 5.021 (tt) | ≥ 4.8 | met |
+| tuning_low (ohm) | tuning | extracted core | 209.3 | 234.3 (slow_hot) | ≤ 258.75 | met |
 | tuning_high (ohm) | tuning | extracted core | 556.1 | 500.9 (fast_cold) | ≥ 431.25 | met |
 | tuning_step (%) | tuning | extracted core | 0.6179 | 0.7149 (slow_cold) | ≤ 1 | met |
-| rx_match (dB) | match | extracted core | 12.35 | 11.56 (fast_cold) | ≥ 10 | met |
-| hold_cap (pF) | hold | schematic | 3.187 | 2.886 (fast_cold) | ≥ 2.5 | met |
-| comparator_noise (uV rms) | comparator | schematic | 61.41 | 70.33 (slow_hot) | ≤ 100 | met |
-| comparator_offset (uV sigma, 16 samples) | offset | schematic | 62.18 | 62.18 (tt) | ≤ 150 | met |
+| rx_match (dB) | match | extracted core | 12.29 | 11.51 (fast_cold) | ≥ 10 | met |
+| hold_cap (pF) | hold | schematic | 3.19 | 2.869 (fast_cold) | ≥ 2.5 | met |
+| comparator_noise (uV rms) | comparator | schematic | 60.55 | 69.96 (slow_hot) | ≤ 100 | met |
+| comparator_offset (uV sigma, 16 samples) | offset | schematic | 41.03 | 41.03 (tt) | ≤ 150 | met |
 | servo_stability (deg) | servo | extracted core | 77.13 | 75.85 (fast_cold) | ≥ 45 | met |
 | logic_bench (failures) | logic | RTL | 0 | 0 (tt) | ≤ 0 | met |
 | logic_reset (outputs) | reset | RTL | 0 | 0 (tt) | ≤ 0 | met |
-| gain_stretch (dB) | gain | extracted core | 6.317 | 6.025 (slow_hot) | ≥ 7 | missed (stretch) |
+| gain_stretch (dB) | gain | extracted core | 6.453 | 5.944 (slow_hot) | ≥ 7 | missed (stretch) |
 
-The search rows miss at slow_cold, where the operating point starts the hold below the detector and the first sample is left short (design review, R4, and doc/failures.rst, entry 32). search_fall has no line in the run's table of values, because slow_cold gave no figure, so its figures at the other corners are read from the run's logs. The linearity row misses on the extracted core after four recorded attempts. Diagnostic runs found the tuning resistor's triode pair as the element that moves with the carrier, and a longer pair that nearly met the row slowed the DAC's code steps, so it waits for a buffered DAC output (doc/failures.rst, entry 21, and signoff/pending). gain_stretch is a stretch row and is not reached on the extracted core, although the gain bench reached 7.2 to 7.6 dB on the schematic core (entry 26). The rows of the calibration model and the logic flow have no bench yet. All of these are listed in `signoff/pending`.
+The search takes four steps at every corner, now that the hold tracks the detector in reset, idle and every sample-only slot and the latch's return-to-zero output gives the whole transient a converged operating point at every corner (doc/failures.rst, entries 37 to 39). The linearity row is met at -1.27 dB, but with little margin. Its balance change B is 61.3 dB at 866 MHz, about what it was when the row read -13.68 dB, and the row is met because the trimmed codes of the present bank give a null N of 58.6 dB there. A null deeper than about B + 7.7 dB at the trimmed codes would fail the row again, so the design target is B of N + 8 dB or more (doc/failures.rst, entries 36 and 41). gain_stretch is a stretch row and is not reached on the extracted core, although the gain bench reached 7.2 to 7.6 dB on the schematic core (entry 26). The rows of the calibration model and the logic flow have no bench yet. All of these are listed in `signoff/pending`.
 
 ## 3. Drawn core
 
@@ -64,9 +64,25 @@ The cap bank, the tuning resistor and the RX amplifier are drawn by short klayou
 
 | block | layout | area (um2) | row on the extracted layout | worst corner | limit | verdict |
 |---|---|---|---|---|---|---|
-| furl_capbank | 16 by 16 common-centroid array of 2.89 um MIM units with a dummy ring, fixed part beside it, switches, gate resistors and ties below | 39326 | capbank_min 1.785 pF | tt (its only corner) | ≤ 1.8 | SIGNOFF PASS |
-| furl_tuning | fixed rppd, triode pair interdigitated about a common centre on one diffusion, gate resistors and DC tie | 1150 | tuning_step 0.715 % | slow_cold | ≤ 1 | SIGNOFF PASS |
-| furl_rxamp | common-gate device, sink with its reference finger at the centre and dummies at the ends, bleed, load, replica, decoupling and coupling MIMs | 19735 | rx_match 11.56 dB | fast_cold | ≥ 10 | SIGNOFF PASS |
+| furl_capbank | 16 by 16 common-centroid array of 2.89 um MIM units with a dummy ring on VSS, a switch section under each column of bits 5 to 7, T and R on wide straps pinned at the centre, the fixed part as two MIMs beside the array | 46119 | capbank_min 1.756 pF | tt (its only corner) | ≤ 1.8 | SIGNOFF PASS |
+| furl_tuning | fixed rppd, triode pair interdigitated about a common centre on one diffusion with a dummy finger at each end and each gate bar under its own device, gate resistors and DC tie | 1342 | tuning_step 0.715 % | slow_cold | ≤ 1 | SIGNOFF PASS |
+| furl_rxamp | common-gate device with every source row on one plate, sink with its reference fingers inside its diffusion and dummies, 3 um VSS bus pinned at the centre, bleed, load, replica, decoupling and coupling MIMs | 20425 | rx_match 11.51 dB | fast_cold | ≥ 10 | SIGNOFF PASS |
+
+Signoff's extraction is capacitance only, so the wiring resistance of the drawn core is held by the project's own check, `scripts/wire_resistance.py`, which `make test` runs on the built GDS. It extracts each net with KLayout's square counting and the kit's typical Magic values, solves for the resistance that the net's own currents see, and fails when a net is over its budget (architecture, budgets section) or cannot be extracted. Its figures on the present GDS are listed below, with the shunt conductance each adds at 915 MHz.
+
+| block | net | R (ohm) | budget (ohm) | shunt at 915 MHz (mS) |
+|---|---|---|---|---|
+| furl_capbank | bit 7 switch node | 0.406 | 1.803 | 0.037 |
+| furl_capbank | bit 6 switch node | 1.002 | 3.607 | 0.023 |
+| furl_capbank | bit 5 switch node | 2.004 | 7.214 | 0.011 |
+| furl_capbank | bit 4 switch node | 11.25 | 14.43 | 0.016 |
+| furl_capbank | bits 3 to 0 switch nodes | 21.3 to 57.8 | 28.9 to 231 | 0.008 or less |
+| furl_capbank | T at code 255 | 0.086 | 0.25 | 0.067 |
+| furl_capbank | R at codes 255 and 128 | 0.120 and 0.153 | 0.25 | 0.094 and 0.052 |
+| furl_rxamp | S | 0.707 | 1.0 | 0.071 |
+| furl_rxamp | VSS | 0.161 | 0.63 | 0.041 |
+
+The bank is drawn without metal fill, because the kit's fill-blocking layers broke its extraction (doc/failures.rst, entry 33). The datasheet gives the fill rule for the integrator.
 
 Two planted faults come with these parts, each a patch in `tests/faults/` that signoff applies to a copy. In the tuning resistor's script the MID via loop starts one row late, which LVS catches. In the DAC the servo's Miller capacitor is drawn 1.6 um wide instead of 16 um, which servo_stability catches at every corner. Both were caught in the CI run.
 
@@ -82,13 +98,13 @@ The main job runs the whole canceller with its logic at the typical corner, thro
 
     make search
 
-The project's own tests (measurement code, the logic benches under Icarus and the d_cosim smoke deck) run with:
+The project's own tests (measurement code, the log check, the logic benches under Icarus, the d_cosim smoke deck) and the wiring resistance check of the drawn core run with:
 
     make test
 
-`make signoff` runs the whole sign-off, as CI does. `.ci/run` installs what the project uses, builds the logic image for d_cosim and the drawn core's GDS from source, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
+Both commands build what they need, the logic image for d_cosim and the drawn core's GDS, so they run in a fresh clone. `make signoff` runs the whole sign-off, as CI does. `.ci/run` installs what the project uses, builds the logic image for d_cosim and the drawn core's GDS from source, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
 
-Design runs outside CI have their own targets: `make operating-points` (doc/operating_points.rst), `make crossings` (doc/crossings.rst), `make settling` (the preamplifier's settling at the strobe), `make search-step` (the transient's step check), `make layout-plots` (the PNG views in doc/) and `make cpu-times`.
+Every bench fails when ngspice falls back to a transient operating point: the deck benches run `scripts/log_check.py` on their log, and the command benches check every ngspice output for the same line. Design runs outside CI have their own targets: `make operating-points` (doc/operating_points.rst), `make crossings` (doc/crossings.rst, with the hold's one-cycle memory at the crossings and the four corners), `make settling` (the preamplifier's settling at the strobe), `make dac-step` (the DAC's code steps into the tuning gates), `make detector-curve`, `make search-step` (the transient's step check), `make layout-plots` (the PNG views in doc/) and `make cpu-times`. Two linearity checks run through `signoff sim signoff/furl.toml BENCH --corner slow_hot`: linearity_windows adds the -20 dBm windows beside the AC references, and linearity_fine repeats the bench at a 2.5 ps step.
 
 ## 5. Tools
 

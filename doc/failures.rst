@@ -226,7 +226,7 @@ At tt, which the row does not name, the same bench reads N of 75.9 and 68.7 dB a
 37. Operating point of the whole transient failed at slow_cold again
 --------------------------------------------------------------------
 
-The whole transient at slow_cold fell back to a transient operating point after gmin and source stepping had failed (entry 32). Copies of the search deck that solved the operating point alone found the node. With the logic's outputs held by fixed sources the operating point converged, and it also converged with the logic in place and only the bridge that reads DOUT fed from a fixed source. The latch's set-reset output has no defined DC state, and each crossing of the bridge's 0.6 V threshold during the Newton iterations counted as an event, so the iterations never settled. Raising AZ in reset could not help, because d_cosim holds every logic output at zero until the first time step. The latch output now returns to zero while the strobe is low, and the logic takes the decision on the edge that ends the strobe. The operating point converges by dynamic gmin stepping at all four corners, and the search takes four steps at every corner (search bench, four corners, extracted core, before the tuning changes of entry 41): falls of 63.7, 68.2, 79.4 and 50.8 mV at tt, slow_hot, slow_cold and fast_cold. Without the 1 Tohm hold shunt the slow_cold operating point still fails, so the shunt stays.
+The whole transient at slow_cold fell back to a transient operating point after gmin and source stepping had failed (entry 32). Copies of the search deck that solved the operating point alone found the node. With the logic's outputs held by fixed sources the operating point converged, and it also converged with the logic in place and only the bridge that reads DOUT fed from a fixed source. The latch's set-reset output has no defined DC state, and each crossing of the bridge's 0.6 V threshold during the Newton iterations counted as an event, so the iterations never settled. Raising AZ in reset could not help, because d_cosim holds every logic output at zero until the first time step. The latch output now returns to zero while the strobe is low, and the logic takes the decision on the edge that ends the strobe. The operating point converges by dynamic gmin stepping at all four corners, and the search takes four steps at every corner (search bench, four corners, extracted core with the drawn blocks of entry 31): falls of 63.7, 68.2, 79.4 and 50.8 mV at tt, slow_hot, slow_cold and fast_cold. With the drawn blocks of entries 33 to 35 the falls are 62.4, 68.0, 78.4 and 49.4 mV, four steps at each corner (CI run of the README). Without the 1 Tohm hold shunt the slow_cold operating point still fails, so the shunt stays.
 
 38. Comparator noise raised by the hold's anchor
 ------------------------------------------------

@@ -128,35 +128,35 @@ The repository is laid out as listed below.
 
 ## 7. Run times
 
-`.ci/run` was run on commit b5c3339 in a fresh clone with an empty HOME, on 8 cores. It took 1014 s of wall time and ended green with SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the three drawn blocks. The run before it, on commit c58df48 (971 s, 81.3 core-minutes for the main configuration), wrote the same table of values, which section 2 gives. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
+`.ci/run` was run on commit da3bd0c in a fresh clone with an empty HOME, on 8 cores. It took 1256 s of wall time and ended green, with SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the three drawn blocks, and 111 tests passed. Its table of values is the one in section 2 and is the same, value for value, as that of a signoff run of the main configuration on 4 cores on the commit before it. No bench log of the run holds 'Transient op started'. The commits after da3bd0c change the README, the datasheet and the pending list, and the linearity bench's reading of its --step option, which CI does not use. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
 
 | configuration | user s | system s | core-minutes |
 |---|---|---|---|
-| signoff/furl.toml | 5087.31 | 33.26 | 85.3 |
-| signoff/furl_capbank.toml | 12.84 | 1.53 | 0.2 |
-| signoff/furl_rxamp.toml | 13.49 | 1.21 | 0.2 |
-| signoff/furl_tuning.toml | 27.65 | 1.83 | 0.5 |
-| all of .ci/run (builds, the four runs and the tests) | 5147.62 | 38.93 | 86.4 |
+| signoff/furl.toml | 5692.51 | 44.93 | 95.6 |
+| signoff/furl_capbank.toml | 15.06 | 1.52 | 0.3 |
+| signoff/furl_rxamp.toml | 16.49 | 1.58 | 0.3 |
+| signoff/furl_tuning.toml | 28.65 | 2.25 | 0.5 |
+| all of .ci/run (builds, the four runs and the tests) | 5765.86 | 52.00 | 97.0 |
 
-The CPU time of each bench at typical with the drawn blocks extracted is listed below (`make cpu-times`, user plus system with children, each bench run alone on one thread while up to three other simulations used other cores of the machine). The budgets are a corner's. Linearity runs at slow_hot, the only corner of its row, and the offset bench runs its 16 mismatch samples.
+The CPU time of each bench is listed below (`make cpu-times` on commit da3bd0c, user plus system with children, each bench alone on one thread while the CI run above used the other cores, so these times are somewhat higher than on a quiet machine). The budgets are a corner's, from the architecture's verification section. Linearity runs at slow_hot, the only corner of its row, and the offset bench runs its 16 mismatch samples.
 
 | bench | corner | CPU (s) | budget (s) |
 |---|---|---|---|
-| capbank | tt | 2.6 | 15 |
-| null | tt | 14.6 | 15 |
-| match | tt | 2.1 | 15 |
-| tuning | tt | 5.7 | 15 |
-| servo | tt | 2.3 | 15 |
-| hold | tt | 9.4 | 15 |
-| comparator | tt | 2.2 | 15 |
-| offset | tt | 200.9 | 480 (16 x 30) |
-| tune | tt | 33.5 | 90 |
-| gain | tt | 22.7 | 90 |
-| txloss | tt | 24.5 | 90 |
-| linearity | slow_hot | 825.0 | 90 |
-| search | tt | 913.2 | 600 |
-| logic | none | 1.7 | 60 |
-| reset | none | 1.5 | 30 |
-| slice | tt | 27.6 | none (design run) |
+| capbank | tt | 3.6 | 15 |
+| null | tt | 20.3 | 15 |
+| match | tt | 2.8 | 15 |
+| tuning | tt | 6.9 | 15 |
+| servo | tt | 2.6 | 15 |
+| hold | tt | 17.3 | 15 |
+| comparator | tt | 3.2 | 15 |
+| offset | tt | 306.4 | 240 (16 x 15) |
+| tune | tt | 44.7 | 40 |
+| gain | tt | 31.4 | 40 |
+| txloss | tt | 32.7 | 40 |
+| linearity | slow_hot | 524.2 | 450 |
+| search | tt | 1065.8 | 900 |
+| logic | none | 1.5 | 60 |
+| reset | none | 1.1 | 30 |
+| slice | tt | 35.8 | none (design run) |
 
-The whole of CI keeps to its 160 core-minutes, but two runs are over their own budgets, and the item stays open in `signoff/pending`. The whole transient takes 913 s at tt against 600 s, after the drawn blocks were redrawn with fewer and wider fingers (doc/failures.rst, entry 31), which brought it from more than 1700 s. The linearity bench takes 825 s against 90 s, most of it in the four settling runs of up to 1 us that its windows start from. A 100 ns slice of the whole transient (bench slice) takes 27.6 s, and the same slice took 12.9 s on an earlier machine of the same kind, so these times change by a factor of two from one machine to another.
+The whole transient took 873, 861, 978 and 1049 s at tt, slow_hot, slow_cold and fast_cold when it was run with one other simulation beside it (search bench, extracted core with the drawn blocks of doc/failures.rst, entry 31, and the logic and latch of entry 37). A settled rejection window, the codes applied with the carrier on, settled for five tie time constants and then read in a 5 ps window, took 155.5 s at 866 MHz and 257.2 s at 915 MHz at tt (bench linearity at tt, its -6 dBm windows, entry 36), 413 s for both carriers against the 120 s a corner that the architecture allows the rejection rows. The whole of CI keeps to its 160 core-minutes, but the runs named above are over their own budgets, and the item stays open in `signoff/pending`. A 100 ns slice of the whole transient (bench slice) took 35.8 s here, against 27.6 s in the run times of the previous revision and 12.9 s on an earlier machine, so these times move by a factor of two or more between machines and loads.

@@ -218,7 +218,7 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
      - serious
      - With the DAC's sources saturated (C4) and the windows settled (C10), the row reads -0.71 dB at slow_hot on the schematic and -10.05 dB on the extracted core. Settled diagnostic runs found the tuning resistor's triode pair as the element that moves with the carrier, since an ideal conductance in its place gives +0.06 dB. A 0.5 um pair gave -3.14 dB but slowed the DAC's steps, so it was not taken (doc/failures.rst, entry 21).
      - linearity row at slow_hot
-     - run in CI on the extracted core, missed after four recorded runs; open in signoff/pending
+     - run in CI on the extracted core: missed after four recorded runs, met at -1.27 dB with the bank of doc/failures.rst, entry 33, and the measurement of E2 (section 6)
    * - C4
      - Preamplifier loads and tail, the RX gate-bias replica source and the DAC string source below 50 mV of margin.
      - moderate
@@ -300,7 +300,7 @@ The drawn core and the corner repairs were reviewed as built, and the plan was r
      - serious
      - r from AC, d from the -6 dBm window less AC at the warped frequency, each phasor against its own source, VG, G1 and G2 carried into the window, N and B printed (entry 36). Known-answer tests carry phase in both orders.
      - linearity row at slow_hot; one run with the -20 dBm windows; one run at 2.5 ps
-     - all three run on the extracted core (entry 36); the row is missed and open in signoff/pending
+     - all three run on the extracted core (entry 36); the row is met in CI at -1.27 dB, with B still 61.3 dB at 866 MHz, so its margin rests on the null's depth (entry 41)
    * - E3
      - Each tuning gate bar runs under the far device's risers, about 2 % of its capacitance to the wrong end, and the finger row has no end dummies.
      - serious

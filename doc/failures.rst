@@ -218,7 +218,7 @@ Each gate bar of the tuning pair ran under the other device's risers, so each ga
 
 The linearity bench took both rejections from 5 ps windows, whose trapezoidal step alone floors an ideal null near 77 dB, and the -20 dBm nulls that it read lay within 7 dB of that floor. The figure then depended on how deep the null happened to be as much as on the circuit. The bench now takes the small-signal residual r from AC at the trimmed codes, and the level-dependent change d from the -6 dBm window less AC at the frequency that the window's fixed step reproduces, tan(pi*f*h)/(pi*h). The step's error is linear, so it cancels in that difference. Each phasor is normalised by its own source phasor (the AC source is 1 at 0 degrees, the sine source reads -j*Vemf in the window's cosine fit), and the tuning gates (VG, G1 and G2) are carried from the settling run into the window with the bank's switch nodes and the common-gate bias. The bench prints the null depth N from r and the balance change B from d beside the figure.
 
-One run with the -20 dBm windows as well (bench linearity_windows, slow_hot, extracted core before the redraws of entries 33 to 35, outside CI) showed that AC at the warped frequency stands in for the -20 dBm window. The two differ by 86.1 dB below TX at 866 MHz and 84.1 dB at 915 MHz, against B of 62.1 and 71.9 dB, and B from the two windows was 61.6 and 70.1 dB. The row read -11.66 dB there. On the extracted core with the tuning resistor and amplifier of entries 34 and 35 and the bank of entry 31 (bench linearity, slow_hot) it reads -13.68 dB: at 866 MHz N is 73.68 dB and B 61.83 dB, and at 915 MHz N is 64.49 dB and B 70.02 dB. The same run at 2.5 ps (bench linearity_fine) gave B of 61.81 and 69.99 dB, within 0.03 dB of the 5 ps figures. The bench took 540 s of CPU at slow_hot, 45 s of it in the trim search and 488 s in the two settled windows.
+One run with the -20 dBm windows as well (bench linearity_windows, slow_hot, extracted core before the redraws of entries 33 to 35, outside CI) showed that AC at the warped frequency stands in for the -20 dBm window. The two differ by 86.1 dB below TX at 866 MHz and 84.1 dB at 915 MHz, against B of 62.1 and 71.9 dB, and B from the two windows was 61.6 and 70.1 dB. The row read -11.66 dB there. On the extracted core with the tuning resistor and amplifier of entries 34 and 35 and the bank of entry 31 (bench linearity, slow_hot) it reads -13.68 dB: at 866 MHz N is 73.68 dB and B 61.83 dB, and at 915 MHz N is 64.49 dB and B 70.02 dB. The same run at 2.5 ps (bench linearity_fine) gave B of 61.81 and 69.99 dB, within 0.03 dB of the 5 ps figures. The bench took 540 s of CPU at slow_hot, 45 s of it in the trim search and 488 s in the two settled windows. With the bank of entry 33 (CI run of the README) the row reads -1.27 dB and is met: at 866 MHz N is 58.59 dB and B 61.26 dB, and at 915 MHz N is 60.79 dB and B 69.39 dB, at codes 125 and 145, and 95 and 157. B is the same within 0.6 dB, so the row is met because the new bank's trimmed codes give a shallower null, not because the pair moves less. A trim that lands deeper than about B + 7.7 dB would miss it again, which is why the design target stays B of N + 8 dB or more (entry 41).
 
 At tt, which the row does not name, the same bench reads N of 75.9 and 68.7 dB and B of 54.5 and 56.7 dB, so the rejection at -6 dBm at the small-signal codes is 53.8 dB at 866 MHz and 56.3 dB at 915 MHz (bench linearity, tt). The two settled -6 dBm windows there took 155.5 and 257.2 s of CPU, which prices a settled rejection window (architecture, verification section).
 

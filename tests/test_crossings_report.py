@@ -20,16 +20,12 @@ def test_printed_figure_is_read(tmp_path, monkeypatch):
     assert crossings_report.printed("hold", "slow_bcs", "memory_fall_pct") == pytest.approx(6.63)
 
 
-def test_missing_figure_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text", ["detector step under 1 mV, no memory figure\n",
+                                  "memory_rise_pct = 4.32\nmemory_rise_pct = 9.1\n",
+                                  "memory_rise_pct = nan%\n"])
+def test_missing_repeated_or_garbled_figure_fails(tmp_path, monkeypatch, text):
     monkeypatch.setattr(crossings_report, "ROOT", tmp_path)
-    write_log(tmp_path, "detector step under 1 mV, no memory figure\n")
-    with pytest.raises(ValueError):
-        crossings_report.printed("hold", "slow_bcs", "memory_rise_pct")
-
-
-def test_repeated_figure_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings_report, "ROOT", tmp_path)
-    write_log(tmp_path, "memory_rise_pct = 4.32\nmemory_rise_pct = 9.1\n")
+    write_log(tmp_path, text)
     with pytest.raises(ValueError):
         crossings_report.printed("hold", "slow_bcs", "memory_rise_pct")
 
@@ -38,10 +34,3 @@ def test_missing_log_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings_report, "ROOT", tmp_path)
     with pytest.raises(FileNotFoundError):
         crossings_report.printed("hold", "fast_wcs", "memory_rise_pct")
-
-
-def test_garbled_figure_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings_report, "ROOT", tmp_path)
-    write_log(tmp_path, "memory_rise_pct = nan%\n")
-    with pytest.raises(ValueError):
-        crossings_report.printed("hold", "slow_bcs", "memory_rise_pct")

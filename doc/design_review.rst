@@ -354,10 +354,10 @@ The drawn core and the corner repairs were reviewed as built, and the plan was r
      - serious
      - The table is re-priced (architecture, verification section). The linearity bench needs only its -6 dBm windows and AC references. A settled rejection window was timed at tt before the model's work.
      - CPU times in the README, core-minutes of CI
-     - see the README's run times
+     - CI run on commit da3bd0c: 97.0 core-minutes; the whole transient, linearity, offset, tune, null, hold and a settled rejection window are over their own allocations, open in signoff/pending
    * - E12
      - `make search` in a fresh clone stops with no GDS.
      - moderate
      - make search, make test and every design run build the GDS that they read.
      - the two commands in a fresh clone with an empty HOME
-     - see the README's run times
+     - both run in fresh clones of commit aa75646 with an empty HOME: make test passed 112 tests and the wiring check, make search took 963 s of CPU and four steps (62.4 mV fall)

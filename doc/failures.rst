@@ -242,3 +242,16 @@ The logic now holds SAMPLE high in reset and idle, and through every slot that o
 ----------------------------------------
 
 With the return-to-zero latch of entry 37 and the bias from furl_bias, 3 of the 16 offset samples stopped with 'timestep too small' at the strobe, at IREF. Trapezoidal integration left 2 stalled, and 1 pF on IREF did not help. The bench now runs Gear at a relative tolerance of 1e-4, and all 16 samples finish at 41.0 uV sigma (offset bench, tt, 297 s of CPU). One sample read -90.8 uV with the set-reset latch at the default tolerance, -49.1 uV at 1e-4 and -3.3 uV with the return-to-zero latch at 1e-4, and the parts of that difference were not run apart.
+
+41. Fifth attempt at the linearity row
+--------------------------------------
+
+The fifth attempt aimed at a balance change B of N + 8 dB or more at both carriers at slow_hot, about 80 dB at 866 MHz, without slowing the DAC's code steps. The pair was lengthened to 0.5 um, two devices of ten 1.9 um fingers as in the fourth attempt, with the DAC's replica devices and its string-bottom device changed to match. The fourth attempt had failed on the DAC's speed, so the DAC's output resistance was lowered rather than buffered. The coarse string's segments went from 11.2 to 2.8 kohm and the fine string's from 179 to 22.4 kohm, the segment trees to 32 um in four fingers, and the string source to 20 uA. The runs below are design runs outside CI, with the tuning resistor of entry 35 redrawn for the longer pair and the bank of entry 31.
+
+- dac_step at the four corners: a one-code step keeps 0.02 to 0.26 % of its size at the strobe and the fine probe pair 0 to 0.9 %, against 0.25 to 4.4 % and 0.6 to 1.5 % on the present DAC.
+- tuning: largest step 0.47 to 0.74 %, range 189 to 586 ohm, DAC supply 35 to 47 uA at the four corners.
+- servo: phase margin 60 to 72 degrees at the four corners.
+- linearity at slow_hot: B of 73.8 dB at 866 MHz and 75.1 dB at 915 MHz, 12 dB and 5 dB better than the present pair, but the trim search landed at a null of 83.5 dB at 915 MHz, so the row read -7.89 dB.
+- The same with 108 fF from G1 to T, meant to cancel the pair's third-order body effect: B of 68.3 and 68.6 dB, row -3.89 dB.
+
+B stayed short of 80 dB, and with the present bank the row is met at -1.27 dB (entry 36), while the attempt's circuit read it missed at the codes its trim found. The attempt was therefore not taken, and the pair, the DAC and the tuning layout stay as in entries 35 and 36. The runs show two things for the next revision. The DAC's output resistance, not a buffer, is what the longer pair needed, and the row's figure follows the depth of the null that the trim search lands on as much as the pair's own change, so a pair that is only 12 dB better is not enough to make the row safe.

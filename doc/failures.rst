@@ -248,7 +248,7 @@ With the return-to-zero latch of entry 37 and the bias from furl_bias, 3 of the 
 
 The fifth attempt aimed at a balance change B of N + 8 dB or more at both carriers at slow_hot, about 80 dB at 866 MHz, without slowing the DAC's code steps. The pair was lengthened to 0.5 um, two devices of ten 1.9 um fingers as in the fourth attempt, with the DAC's replica devices and its string-bottom device changed to match. The fourth attempt had failed on the DAC's speed, so the DAC's output resistance was lowered rather than buffered. The coarse string's segments went from 11.2 to 2.8 kohm and the fine string's from 179 to 22.4 kohm, the segment trees to 32 um in four fingers, and the string source to 20 uA. The runs below are design runs outside CI, with the tuning resistor of entry 35 redrawn for the longer pair and the bank of entry 31.
 
-- dac_step at the four corners: a one-code step keeps 0.02 to 0.26 % of its size at the strobe and the fine probe pair 0 to 0.9 %, against 0.25 to 4.4 % and 0.6 to 1.5 % on the present DAC.
+- dac_step at the four corners: a one-code step keeps 0.01 to 0.26 % of its size at the strobe and the fine probe pair 0 to 0.07 %, against 0.25 to 4.4 % and 0.6 to 1.5 % on the present DAC.
 - tuning: largest step 0.47 to 0.74 %, range 189 to 586 ohm, DAC supply 35 to 47 uA at the four corners.
 - servo: phase margin 60 to 72 degrees at the four corners.
 - linearity at slow_hot: B of 73.8 dB at 866 MHz and 75.1 dB at 915 MHz, 12 dB and 5 dB better than the present pair, but the trim search landed at a null of 83.5 dB at 915 MHz, so the row read -7.89 dB.

@@ -255,3 +255,5 @@ The fifth attempt aimed at a balance change B of N + 8 dB or more at both carrie
 - The same with 108 fF from G1 to T, meant to cancel the pair's third-order body effect: B of 68.3 and 68.6 dB, row -3.89 dB.
 
 B stayed short of 80 dB, and with the present bank the row is met at -1.27 dB (entry 36), while the attempt's circuit read it missed at the codes its trim found. The attempt was therefore not taken, and the pair, the DAC and the tuning layout stay as in entries 35 and 36. The runs show two things for the next revision. The DAC's output resistance, not a buffer, is what the longer pair needed, and the row's figure follows the depth of the null that the trim search lands on as much as the pair's own change, so a pair that is only 12 dB better is not enough to make the row safe.
+
+The same attempt was finished afterwards without the G1 capacitor and with four 8 um fingers in each 32 um tree, because one 32 um finger gave 27.4 kohm at slow_cold against 0.80 kohm for four. On the bank of entry 31 the linearity bench read B of 76.2 and 78.1 dB and the row -0.20 dB at slow_hot. dac_step kept 0.1 % or less at the strobe, and the tuning, servo, null, cancel and supply rows held. The runs are design runs outside CI, on branch h4. The attempt is not merged, because it came too late to run CI on it with the bank of entry 33. A G1-to-T capacitor of 205 fF read B of 86 to 88 dB in window decks with the gate DC held, but only 68 dB in the bench. The bench's 24 ns window does not let the gate network's charge relax, so that capacitor needs a longer gate settle before it can be judged.

@@ -115,19 +115,20 @@ def settled_levels(carrier, vemf, cap, dac, tag):
     return {node: tuple(levels[index]) for index, node in enumerate(SLOW_NODES)}
 
 
-def window(carrier, level_dbm, cap, dac, tag, step):
+def window(carrier, level_dbm, cap, dac, tag, step, settle=True):
     """Residual in a trapezoidal window at a fixed step that starts from the slow nodes' settled DC.
 
     The window run holds the slow nodes at their settled levels for its operating point
-    and releases them at t = 0, so the fast nodes settle in WINDOW_SETTLE_NS.
+    and releases them at t = 0, so the fast nodes settle in WINDOW_SETTLE_NS. Without
+    settle the window starts from the carrier-free operating point.
     """
     vemf = emf(level_dbm)
-    levels = settled_levels(carrier, vemf, cap, dac, tag)
+    levels = settled_levels(carrier, vemf, cap, dac, tag) if settle else {}
     stop_ns = WINDOW_SETTLE_NS + WINDOW_CYCLES / carrier * 1e9
-    initial = ".ic " + " ".join(f"v({node})={settled:.9g}" for node, (_, settled) in levels.items())
+    initial = [".ic " + " ".join(f"v({node})={settled:.9g}" for node, (_, settled) in levels.items())] if levels else []
     control = ["option method=trap", f"tran {step:g} {stop_ns:.4f}n 0 {step:g}", "set wr_singlescale",
                "option numdgt=10", f"wrdata {tag}.txt v(R)"]
-    front.run(front.canceller(f"* window at {level_dbm} dBm", [*stimulus(carrier, vemf), initial], control,
+    front.run(front.canceller(f"* window at {level_dbm} dBm", [*stimulus(carrier, vemf), *initial], control,
                               cap, dac, fq=carrier), tag)
     time, value = rejection.read_wrdata(front.output_folder() / f"{tag}.txt")
     return window_residual(rejection.carrier_phasor(time, value, carrier, WINDOW_CYCLES), vemf), levels

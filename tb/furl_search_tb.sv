@@ -30,9 +30,20 @@ module furl_search_tb;
         .CAP(CAP), .DAC(DAC), .DONE(DONE), .SAMPLE(SAMPLE), .AZ(AZ), .STROBE(STROBE)
     );
 
+    logic plant_cmp, table_cmp;
+    logic use_table = 1'b0;
+
     plant detector (
-        .CLK(CLK), .CAP(CAP), .DAC(DAC), .SAMPLE(SAMPLE), .STROBE(STROBE), .CMP(CMP)
+        .CLK(CLK), .CAP(CAP), .DAC(DAC), .SAMPLE(SAMPLE), .STROBE(STROBE), .CMP(plant_cmp)
     );
+
+    // the file plant tracks while it is not in use
+    model_plant file_plant (
+        .CLK(CLK), .CAP(CAP), .DAC(DAC),
+        .SAMPLE(use_table ? SAMPLE : 1'b1), .STROBE(use_table ? STROBE : 1'b0), .CMP(table_cmp)
+    );
+
+    assign CMP = use_table ? table_cmp : plant_cmp;
 
     always #(PERIOD / 2.0) CLK = ~CLK;
 
@@ -152,6 +163,32 @@ module furl_search_tb;
         last_phase = dut.phase;
     end
 
+    // Pair votes. CMP is taken on the edge that ends STROBE. A probe pair may move its
+    // centre down only when both orders read c+k higher, and up only when both read
+    // c-k higher, by one code (16 in the coarse DAC phase) at most.
+    localparam logic [1:0] STROBE_SAMPLE = 2'd1;
+    localparam logic [1:0] STROBE_ONLY   = 2'd2;
+
+    logic   first_vote = 1'b0, vote_down, vote_up;
+    integer vote_step;
+
+    always @(posedge CLK)
+        if (RST_N === 1'b1 && STROBE === 1'b1 && dut.phase != IDLE && dut.phase != COARSE_CAP) begin
+            if (dut.slot == STROBE_SAMPLE) begin
+                first_vote = CMP;
+            end else if (dut.slot == STROBE_ONLY) begin
+                vote_down = first_vote & ~CMP;
+                vote_up   = ~first_vote & CMP;
+                vote_step = (dut.phase == COARSE_DAC) ? 16 : 1;
+                if (dut.settled > dut.centre && (!vote_up || dut.settled - dut.centre > vote_step))
+                    fail($sformatf("pair at %0d stepped up to %0d on votes %b%b",
+                                   dut.centre, dut.settled, first_vote, CMP));
+                if (dut.settled < dut.centre && (!vote_down || dut.centre - dut.settled > vote_step))
+                    fail($sformatf("pair at %0d stepped down to %0d on votes %b%b",
+                                   dut.centre, dut.settled, first_vote, CMP));
+            end
+        end
+
     // ------------------------------------------------------------------------------
     // Tasks
     // ------------------------------------------------------------------------------
@@ -233,6 +270,66 @@ module furl_search_tb;
         expect_null(name);
         $display("%-24s codes %3d/%3d  null %5.1f/%5.1f  %0d cycles",
                  name, CAP, DAC, cap_null, dac_null, cycles);
+    endtask
+
+    task automatic expect_codes(input string name, input integer cycles,
+                                input logic [7:0] cap, input logic [7:0] dac);
+        if (CAP != cap || DAC != dac)
+            fail($sformatf("%s: codes %0d/%0d, not %0d/%0d", name, CAP, DAC, cap, dac));
+        $display("%-24s codes %3d/%3d  expected %3d/%3d  %0d cycles", name, CAP, DAC, cap, dac, cycles);
+    endtask
+
+    // a noisy run may end anywhere that a probe centre can be
+    task automatic expect_inside(input string name, input integer cycles);
+        if (CAP < 8'd4 || CAP > 8'd251 || DAC < 8'd32 || DAC > 8'd223)
+            fail($sformatf("%s: codes %0d/%0d outside the probe limits", name, CAP, DAC));
+        $display("%-24s codes %3d/%3d  inside 4-251/32-223  %0d cycles", name, CAP, DAC, cycles);
+    endtask
+
+    // Each line of the +cases list names a plant folder written by the runner and the
+    // codes and cycles that it must end within.
+    task automatic table_cases();
+        string  listing, line, name, folder;
+        integer fd, fields, cases, cycles;
+        integer cap_low, cap_high, dac_low, dac_high, cycles_max;
+
+        if (!$value$plusargs("cases=%s", listing)) begin
+            fail("no +cases list of plant tables");
+            return;
+        end
+        fd = $fopen(listing, "r");
+        if (fd == 0) begin
+            fail({"cannot open ", listing});
+            return;
+        end
+
+        cases = 0;
+        while ($fgets(line, fd)) begin
+            fields = $sscanf(line, "%s %s %d %d %d %d %d",
+                             name, folder, cap_low, cap_high, dac_low, dac_high, cycles_max);
+            if (fields != 7) begin
+                fail({"garbled plant case line: ", line});
+                continue;
+            end
+
+            // the hold tracks the new table in idle before START
+            file_plant.load(folder);
+            use_table = 1'b1;
+            repeat (10) @(posedge CLK);
+            calibrate(name, cycles);
+            use_table = 1'b0;
+
+            if (CAP < cap_low || CAP > cap_high || DAC < dac_low || DAC > dac_high)
+                fail($sformatf("%s: codes %0d/%0d outside %0d-%0d/%0d-%0d",
+                               name, CAP, DAC, cap_low, cap_high, dac_low, dac_high));
+            if (cycles > cycles_max)
+                fail($sformatf("%s: %0d cycles, more than %0d", name, cycles, cycles_max));
+            $display("%-24s codes %3d/%3d  inside %0d-%0d/%0d-%0d  %0d cycles",
+                     name, CAP, DAC, cap_low, cap_high, dac_low, dac_high, cycles);
+            cases = cases + 1;
+        end
+        $fclose(fd);
+        if (cases == 0) fail("the plant case list is empty");
     endtask
 
     // ------------------------------------------------------------------------------
@@ -317,6 +414,36 @@ module furl_search_tb;
                                    coarse_dac_end, walk, nulls[n % 4]));
             end
         end
+
+        // No carrier. A flat detector leaves offset, pedestal and noise. A steady rise
+        // ends the coarse cap at its first compare and a steady fall runs it to 255, and
+        // no pair steps on equal votes, so the codes end at 4/128 and 251/128.
+        bowl(128.0, 128.0, 0.0, 0.0,  150e-6, 50e-6, 0.0, 91);
+        calibrate("no carrier, rise", cycles);
+        expect_codes("no carrier, rise", cycles, 8'd4, 8'd128);
+        bowl(128.0, 128.0, 0.0, 0.0, -150e-6, 50e-6, 0.0, 92);
+        calibrate("no carrier, fall", cycles);
+        expect_codes("no carrier, fall", cycles, 8'd251, 8'd128);
+
+        // no carrier with noise, so every vote is a coin toss: DONE in time, codes inside
+        // the probe limits, every step on two agreeing votes
+        for (i = 0; i < 4; i = i + 1) begin
+            bowl(128.0, 128.0, 0.0, 0.0, 0.0, 50e-6, NOISE, 93 + i);
+            calibrate($sformatf("no carrier, noise %0d", i), cycles);
+            expect_inside($sformatf("no carrier, noise %0d", i), cycles);
+        end
+
+        // comparator stuck high, then low, ends as the steady rise and fall above
+        force CMP = 1'b1;
+        calibrate("CMP stuck high", cycles);
+        expect_codes("CMP stuck high", cycles, 8'd4, 8'd128);
+        force CMP = 1'b0;
+        calibrate("CMP stuck low", cycles);
+        expect_codes("CMP stuck low", cycles, 8'd251, 8'd128);
+        release CMP;
+
+        // detector tables from the plant cases, each with its own expected end
+        table_cases();
 
         // START held high past DONE
         bowl(60.2, 110.4, CAP_TT, DAC_TT, 100e-6, 50e-6, NOISE, 51);

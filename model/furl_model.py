@@ -277,6 +277,65 @@ class Canceller:
         return folder
 
 
+# ------------------------------------------------------------------------------
+# Fixed cases for the logic bench
+# ------------------------------------------------------------------------------
+
+TABLES = ("bank_zero", "bank_bits", "tuning", "amplifier_input", "amplifier_gain")
+CURVES = ("detector_amplitude_v", "detector_output_v")
+ERRORS = ("hold_pedestal_v", "hold_droop_v_per_s", "hold_memory_rise", "hold_memory_fall",
+          "comparator_offset_v", "comparator_noise_v", "detector_noise_v", "hold_noise_v")
+
+
+def blocks_to_case(blocks):
+    """A characterisation as plain lists, complex values as [real, imaginary] pairs."""
+    def pairs(value):
+        value = np.asarray(value, complex)
+        return np.stack([value.real, value.imag], axis=-1).tolist()
+    case = {name: {f"{carrier:.0f}": pairs(table[carrier]) for carrier in CARRIERS_HZ}
+            for name in TABLES for table in [getattr(blocks, name)]}
+    case.update({name: np.asarray(getattr(blocks, name), float).tolist() for name in CURVES})
+    case.update({name: float(getattr(blocks, name)) for name in ERRORS})
+    return case
+
+
+class CaseBlocks:
+    """A characterisation read back from a fixed case."""
+
+    def __init__(self, case):
+        try:
+            for name in TABLES:
+                tables = {}
+                for carrier in CARRIERS_HZ:
+                    value = np.asarray(case[name][f"{carrier:.0f}"], float)
+                    if value.shape[-1:] != (2,):
+                        raise ModelError(f"{name} at {carrier / 1e6:.0f} MHz is not a list of [real, imaginary] pairs")
+                    tables[carrier] = value[..., 0] + 1j * value[..., 1]
+                    if tables[carrier].ndim == 0:
+                        tables[carrier] = complex(tables[carrier])
+                setattr(self, name, tables)
+            for name in CURVES:
+                setattr(self, name, np.asarray(case[name], float))
+            for name in ERRORS:
+                setattr(self, name, float(case[name]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ModelError(f"the case's characterisation is missing or garbled: {error!r}") from None
+        self.cpu_s = {}
+
+
+def plant_folder(case, folder):
+    """Plant folder of a logic bench case of kind 'model': its characterisation, carrier and noise seed."""
+    parameters = case["model"]
+    try:
+        carrier, seed = float(parameters["carrier_hz"]), int(parameters["seed"])
+        loads = {name: float(parameters["wire_loads_f"][name]) for name in ("T", "R", "TR")}
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("a model case needs carrier_hz, seed and wire_loads_f of T, R and TR") from None
+    if carrier not in CARRIERS_HZ:
+        raise ModelError(f"carrier {carrier!r} is not one of the model's carriers")
+    return Canceller(CaseBlocks(parameters["blocks"]), loads).plant_folder(carrier, folder, seed)
+
+
 def seed_of(text):
     """Mismatch sample number from $SIGNOFF_SEED, 0 for the nominal run."""
     if text in (None, "", "none"):

@@ -2,6 +2,7 @@
 # test_model.py  ·  known answers of the calibration model
 # ------------------------------------------------------------------------------
 
+import json
 import math
 import sys
 from dataclasses import dataclass, field, replace
@@ -261,3 +262,35 @@ def test_noise_sequence_is_fixed_by_its_seed(tmp_path):
     other = canceller.plant_folder(866e6, tmp_path / "c", seed=6)
     assert (first / "noise.hex").read_text() == (again / "noise.hex").read_text()
     assert (first / "noise.hex").read_text() != (other / "noise.hex").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Fixed cases
+# ------------------------------------------------------------------------------
+
+def test_case_round_trip_gives_the_same_plant(tmp_path):
+    blocks = Blocks()
+    case = {"kind": "model", "model": {"carrier_hz": 866e6, "seed": 2, "wire_loads_f": NO_LOADS,
+                                       "blocks": model.blocks_to_case(blocks)}}
+    case = json.loads(json.dumps(case))
+    direct = model.Canceller(blocks, NO_LOADS).plant_folder(866e6, tmp_path / "direct", 2)
+    read = model.plant_folder(case, tmp_path / "case")
+    for name in ("detector.hex", "noise.hex", "plant.txt"):
+        assert (direct / name).read_text() == (read / name).read_text()
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda case: case["model"]["blocks"].pop("tuning"),
+    lambda case: case["model"]["blocks"]["bank_zero"].pop("915000000"),
+    lambda case: case["model"]["blocks"].__setitem__("hold_noise_v", "loud"),
+    lambda case: case["model"].pop("carrier_hz"),
+    lambda case: case["model"].__setitem__("carrier_hz", 900e6),
+    lambda case: case["model"]["wire_loads_f"].pop("TR"),
+])
+def test_garbled_case_fails(tmp_path, spoil):
+    case = {"kind": "model", "model": {"carrier_hz": 915e6, "seed": 1, "wire_loads_f": NO_LOADS,
+                                       "blocks": model.blocks_to_case(Blocks())}}
+    case = json.loads(json.dumps(case))
+    spoil(case)
+    with pytest.raises(model.ModelError):
+        model.plant_folder(case, tmp_path / "plant")

@@ -110,6 +110,8 @@ def main(arguments):
         print(f"best_{mhz}_db = {float(canceller.rejection_db(carrier)[best]):.3f}")
         print(f"dac_step_{mhz}_pct = {canceller.conductance_step_pct(carrier):.3f}")
         print(f"cap_spread_{mhz}_lsb = {canceller.cap_spread_lsb(carrier):.3f}")
+    curve = zip(canceller.blocks.detector_amplitude_v, canceller.blocks.detector_output_v)
+    (folder / "detector_curve.csv").write_text("amplitude_v,output_v\n" + "".join(f"{a:.6g},{v:.9g}\n" for a, v in curve))
     print(f"characterise_cpu_s = {characterised:.1f}")
     print(f"replay_cpu_s = {replayed:.1f}")
     print(f"rejection_db = {min(result['rejection_db'] for result in results.values()):.3f}")

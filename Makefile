@@ -10,7 +10,7 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := signoff/crossings/furl_crossings.toml
 
-.PHONY: all cosim layout layout-plots search signoff test slice search-step cpu-times operating-points crossings settling dac-step detector-curve clean
+.PHONY: all cosim layout layout-plots search signoff flow test slice search-step cpu-times operating-points crossings settling dac-step detector-curve clean
 
 all: cosim layout
 
@@ -43,6 +43,10 @@ search: $(COSIM) $(GDS)
 
 signoff: $(COSIM) $(GDS)
 	signoff run $(CONFIG)
+
+# stock OpenROAD flow of the search logic, work in build/flow
+flow:
+	$(PYTHON) scripts/flow.py
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -24,6 +24,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Derates
 # ------------------------------------------------------------------------------
 
+# cells and nets, clock and data, at both corners
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
@@ -31,8 +32,8 @@ set_timing_derate -late  1.05
 # Drivers and loads
 # ------------------------------------------------------------------------------
 
-# CMP comes from the latch through a buf_1; the outputs feed buf_1 to buf_4
-# drivers of the analog blocks with their wiring
+# CMP comes from the latch through a buf_1. The outputs feed the buf_1 to buf_4
+# drivers of the analog blocks, about 10 fF with their wiring.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK RST_N START}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports CMP]
 set_load 0.010 [all_outputs]

@@ -2,8 +2,8 @@
 # make_tracks.tcl  ·  routing tracks on the standard cell grid
 # ------------------------------------------------------------------------------
 
-# The platform's own tracks miss the site width (0.48) and the row pitch
-# (0.42 times 9), so the router spent much of its time on off-grid pins.
+# The platform's own tracks miss the cell grid (sites of 0.48, rows of 9 x 0.42).
+# On them the routing steps took more than twice as long.
 make_tracks Metal1    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
 make_tracks Metal2    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
 make_tracks Metal3    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42

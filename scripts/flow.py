@@ -99,11 +99,25 @@ def route_violations(metrics, source):
             + count(metrics, "detailedroute__antenna__violating__nets", source))
 
 
+def power_section(text, source):
+    """Lines of the final report's report_power section; path reports elsewhere name corners too."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.fullmatch(r"\S+ report_power\s*", line)]
+    if len(starts) != 1:
+        raise FlowError(f"{len(starts)} report_power sections in {source}, expected one")
+    section = []
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("====="):
+            break
+        section.append(line)
+    return section
+
+
 def corner_power(text, source, corners=CORNERS):
     """{corner: total power in W} from the 'Corner:' tables of the final report's power section."""
     powers = {}
     corner = None
-    for line in text.splitlines():
+    for line in power_section(text, source):
         heading = re.fullmatch(r"\s*Corner:\s*(\S+)\s*", line)
         if heading:
             corner = heading.group(1)

@@ -33,10 +33,22 @@ def power_table(corner, internal, switching, leakage, total):
             "                          58.3%      41.0%       0.7%\n")
 
 
-REPORT = ("finish report_power\n"
+PATH = ("\n==========================================================================\n"
+        "finish report_checks -path_delay min\n"
+        "--------------------------------------------------------------------------\n"
+        "Path Type: min\n"
+        "Corner: fast\n"
+        "Total                  9.99e-05   9.99e-05   9.99e-05   3.00e-04 100.0%\n")
+
+REPORT = (PATH
+          + "\n==========================================================================\n"
+          "finish report_power\n"
           "--------------------------------------------------------------------------\n"
           + power_table("slow", "4.76e-05", "3.35e-05", "5.54e-07", "8.17e-05")
-          + power_table("fast", "7.39e-05", "5.02e-05", "3.44e-07", "1.24e-04"))
+          + power_table("fast", "7.39e-05", "5.02e-05", "3.44e-07", "1.24e-04")
+          + "\n==========================================================================\n"
+          "finish worst slack of each corner\n"
+          "Corner: slow\n")
 
 
 def make_work(tmp_path, final=FINAL, route=ROUTE, report=REPORT, drc=""):
@@ -135,13 +147,21 @@ def test_garbled_power_total_fails(line):
 
 
 def test_missing_corner_power_fails():
+    report = REPORT.replace(power_table("fast", "7.39e-05", "5.02e-05", "3.44e-07", "1.24e-04"), "")
     with pytest.raises(flow.FlowError):
-        flow.corner_power(REPORT.split("Corner: fast")[0], "6_finish.rpt")
+        flow.corner_power(report, "6_finish.rpt")
+
+
+def test_missing_power_section_fails():
+    with pytest.raises(flow.FlowError):
+        flow.corner_power(REPORT.replace("finish report_power", "finish report_area"), "6_finish.rpt")
 
 
 def test_repeated_corner_power_fails():
+    fast = power_table("fast", "7.39e-05", "5.02e-05", "3.44e-07", "1.24e-04")
+    report = REPORT.replace(fast, fast + power_table("slow", "1e-05", "1e-05", "0", "2e-05"))
     with pytest.raises(flow.FlowError):
-        flow.corner_power(REPORT + power_table("slow", "1e-05", "1e-05", "0", "2e-05"), "6_finish.rpt")
+        flow.corner_power(report, "6_finish.rpt")
 
 
 # ------------------------------------------------------------------------------

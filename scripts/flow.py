@@ -100,7 +100,7 @@ def route_violations(metrics, source):
 
 
 def power_section(text, source):
-    """Lines of the final report's report_power section; path reports elsewhere name corners too."""
+    """Lines of the final report's report_power section, because path reports name corners too."""
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if re.fullmatch(r"\S+ report_power\s*", line)]
     if len(starts) != 1:

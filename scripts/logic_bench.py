@@ -213,9 +213,10 @@ def write_plant(case, folder, root=ROOT):
         import furl_model
     except ImportError as error:
         raise BenchError(f"a 'model' plant case needs model/furl_model.py: {error}") from error
-    if not hasattr(furl_model, "plant_folder"):
-        raise BenchError("a 'model' plant case needs furl_model.plant_folder(case, folder)")
-    furl_model.plant_folder(case, folder)
+    try:
+        furl_model.plant_folder(case, folder)
+    except furl_model.ModelError as error:
+        raise BenchError(f"model case: {error}") from None
 
 
 def write_cases(workdir, root=ROOT):

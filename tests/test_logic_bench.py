@@ -178,7 +178,7 @@ def test_no_case_files_fail(tmp_path):
         logic_bench.write_cases(tmp_path, root=tmp_path)
 
 
-def test_model_case_without_model_fails(tmp_path):
+def test_garbled_model_case_fails(tmp_path):
     case = {"kind": "model", "model": {}, "expect": {"cap": [0, 255], "dac": [0, 255], "cycles_max": 2048}}
     with pytest.raises(logic_bench.BenchError):
         logic_bench.write_plant(case, tmp_path / "plant", root=tmp_path)

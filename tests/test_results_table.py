@@ -38,4 +38,4 @@ def test_row_with_a_bench_and_no_values_is_listed_as_missed(tmp_path):
     table = {cells[0]: cells for cells in results_table.table(path)}
     assert table["search_fall (mV)"][4:] == ("no figure", "≥ 1", "missed")
     assert table["gain (dB)"][6] == "met"
-    assert not any(name.startswith("rejection_866") for name in table)
+    assert table["rejection_866 (dB)"][4:] == ("no figure", "≥ 40", "missed")

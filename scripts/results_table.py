@@ -12,12 +12,24 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "furl.toml"
 
 
+# benches whose figures are not plain transistor runs
+SOURCES = {
+    "calibration": "model",
+    "rejection":   "extracted core at the model's codes",
+    "agreement":   "model against extracted core",
+    "flow":        "flow (routed logic)",
+}
+
+
 def sources():
     """{bench: source} from the main configuration: the drawn blocks that a bench simulates."""
     config = tomllib.loads(CONFIG.read_text())
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     found = {}
     for bench in config["bench"]:
+        if bench["name"] in SOURCES:
+            found[bench["name"]] = SOURCES[bench["name"]]
+            continue
         if "no_corners" in bench:
             found[bench["name"]] = "RTL"
             continue
@@ -31,23 +43,22 @@ def sources():
 
 
 def rows(values_csv):
-    """{row: {corner: value}} of a values.csv that signoff wrote."""
+    """{row: [(where, value, unit)]} of a values.csv that signoff wrote, one entry a corner or sample."""
     found = {}
     for entry in csv.DictReader(Path(values_csv).open()):
-        corner = entry["where"].split(",")[0].strip()
-        found.setdefault(entry["row"], {})[corner] = (float(entry["value"]), entry["unit"], entry["netlist"])
+        found.setdefault(entry["row"], []).append((entry["where"].strip(), float(entry["value"]), entry["unit"]))
     return found
 
 
 def worst(row, values):
-    """The corner nearest the limit, and its value."""
+    """The entry nearest the limit."""
     bound = row["min"] if "min" in row else row["max"]
     sign = 1 if "min" in row else -1
-    return min(values.items(), key=lambda item: sign * (item[1][0] - bound))
+    return min(values, key=lambda entry: sign * (entry[1] - bound))
 
 
 def table(values_csv):
-    """(row, bench, source, typical, worst, limit, status) for every row that has a bench.
+    """(row, bench, source, least, greatest, worst, limit, status) for every row that has a bench.
 
     A row whose bench ran but left no line in the run's values, as when one corner gave no
     figure, is listed as missed with no figure rather than left out.
@@ -61,21 +72,22 @@ def table(values_csv):
         if bench not in source_of:
             continue
         limit = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
+        name = f"{row['name']} ({row['unit']})"
         if not values:
-            yield f"{row['name']} ({row['unit']})", bench, source_of[bench], "", "no figure", limit, "missed"
+            yield name, bench, source_of[bench], "", "", "no figure", limit, "missed"
             continue
-        typical = f"{values['tt'][0]:.4g}" if "tt" in values else ""
-        corner, (value, unit, _) = worst(row, values)
-        source = source_of[bench]
+        where, value, unit = worst(row, values)
+        figures = [entry[1] for entry in values]
         met = (value >= row["min"]) if "min" in row else (value <= row["max"])
         status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        yield f"{row['name']} ({unit})", bench, source, typical, f"{value:.4g} ({corner})", limit, status
+        yield (f"{row['name']} ({unit})", bench, source_of[bench], f"{min(figures):.4g}", f"{max(figures):.4g}",
+               f"{value:.4g} ({where})", limit, status)
 
 
 def main(values_csv, form):
     if form == "md":
         for cells in table(values_csv):
-            print("| " + " | ".join(cells) + " |")
+            print("| " + " | ".join(cells[:3] + cells[5:]) + " |")
         return
     for cells in table(values_csv):
         print(f"   * - {cells[0]}")

@@ -9,20 +9,20 @@ import results_table
 
 def test_worst_of_a_min_row_in_both_orders():
     row = {"min": 4}
-    assert results_table.worst(row, {"tt": (6.1, "dB"), "fast_cold": (5.0, "dB")})[0] == "fast_cold"
-    assert results_table.worst(row, {"fast_cold": (5.0, "dB"), "tt": (6.1, "dB")})[0] == "fast_cold"
+    assert results_table.worst(row, [("tt", 6.1, "dB"), ("fast_cold", 5.0, "dB")])[0] == "fast_cold"
+    assert results_table.worst(row, [("fast_cold", 5.0, "dB"), ("tt", 6.1, "dB")])[0] == "fast_cold"
 
 
 def test_worst_of_a_max_row_in_both_orders():
     row = {"max": 4.5}
-    assert results_table.worst(row, {"tt": (3.1, "dB"), "slow_hot": (3.9, "dB")})[0] == "slow_hot"
-    assert results_table.worst(row, {"slow_hot": (3.9, "dB"), "tt": (3.1, "dB")})[0] == "slow_hot"
+    assert results_table.worst(row, [("tt", 3.1, "dB"), ("slow_hot", 3.9, "dB")])[0] == "slow_hot"
+    assert results_table.worst(row, [("slow_hot", 3.9, "dB"), ("tt", 3.1, "dB")])[0] == "slow_hot"
 
 
 def test_rows_from_values(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ngain,tt,6.1,dB,schematic\ngain,slow_hot,5.2,dB,schematic\n")
-    assert results_table.rows(path) == {"gain": {"tt": (6.1, "dB", "schematic"), "slow_hot": (5.2, "dB", "schematic")}}
+    assert results_table.rows(path) == {"gain": [("tt", 6.1, "dB"), ("slow_hot", 5.2, "dB")]}
 
 
 def test_garbled_value_fails(tmp_path):
@@ -36,6 +36,16 @@ def test_row_with_a_bench_and_no_values_is_listed_as_missed(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ngain,tt,6.1,dB,schematic\n")
     table = {cells[0]: cells for cells in results_table.table(path)}
-    assert table["search_fall (mV)"][4:] == ("no figure", "≥ 1", "missed")
-    assert table["gain (dB)"][6] == "met"
-    assert table["rejection_866 (dB)"][4:] == ("no figure", "≥ 40", "missed")
+    assert table["search_fall (mV)"][5:] == ("no figure", "≥ 1", "missed")
+    assert table["gain (dB)"][7] == "met"
+    assert table["rejection_866 (dB)"][5:] == ("no figure", "≥ 40", "missed")
+
+
+def test_samples_give_least_and_greatest(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    'cal_rejection,"tt, sample 1",47.5,dB,schematic\n'
+                    'cal_rejection,"slow_hot, sample 2",41.2,dB,schematic\n'
+                    'cal_rejection,"slow_hot, sample 1",52.0,dB,schematic\n')
+    table = {cells[0]: cells for cells in results_table.table(path)}
+    assert table["cal_rejection (dB)"][2:] == ("model", "41.2", "52", "41.2 (slow_hot, sample 2)", "≥ 40", "met")

@@ -10,7 +10,7 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := signoff/crossings/furl_crossings.toml
 
-.PHONY: all cosim layout layout-plots search signoff flow test slice search-step cpu-times operating-points crossings settling dac-step detector-curve clean
+.PHONY: all cosim layout layout-plots search signoff flow test slice search-step cpu-times operating-points crossings settling dac-step detector-curve rejection-checks plots clean
 
 all: cosim layout
 
@@ -108,6 +108,22 @@ settling: $(GDS)
 
 detector-curve: $(GDS)
 	signoff sim $(CONFIG) detector_curve --corner tt --out build/detector_curve -j 1
+
+# the rejection rows' short settle against the full one at the four corners, and 2.5 ps against 5 ps
+rejection-checks: $(GDS)
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) rejection_settled --corner $$corner --out build/rejection_settled_$$corner -j 1 || exit 1; \
+	done
+	signoff sim $(CONFIG) rejection_fine --corner tt --out build/rejection_fine -j 1
+
+# datasheet curves from the main sign-off run (make signoff) and a null sweep at three corners
+plots: $(GDS)
+	test -d build/signoff/furl/spec || { echo "error: run make signoff first" >&2; exit 1; }
+	for corner in tt slow_hot fast_cold; do \
+	  signoff sim $(CONFIG) null_sweep --corner $$corner --out build/null_sweep_$$corner -j 1 || exit 1; \
+	done
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/furl \
+	  --null tt=build/null_sweep_tt slow_hot=build/null_sweep_slow_hot fast_cold=build/null_sweep_fast_cold
 
 clean:
 	rm -rf build

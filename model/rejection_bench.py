@@ -27,7 +27,8 @@ def main(arguments):
 
     The window runs from the carrier-free operating point with the codes applied. With
     --settled each carrier is also run after five tie time constants of the carrier, and
-    the two figures are printed with their difference.
+    with a step other than 5 ps it is also run at 5 ps; the two figures are printed with
+    their difference.
     """
     parser = argparse.ArgumentParser()
     parser.add_argument("--step", default="5p", help="window step, in picoseconds (5p, 2.5p)")
@@ -52,6 +53,11 @@ def main(arguments):
         print(f"dac_{mhz} = {dac}")
         print(f"model_{mhz}_db = {result['rejection_db']:.3f}")
         print(f"window_cpu_{mhz}_s = {calibration.cpu_s() - spent:.1f}")
+        if step != linearity.WINDOW_STEP:
+            usual, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"usual_{mhz}", linearity.WINDOW_STEP,
+                                        settle=False)
+            print(f"usual_step_{mhz}_db = {rejection_db(usual):.3f}")
+            print(f"step_change_{mhz}_db = {abs(rejection_db(usual) - figures[mhz]):.3f}")
         if options.settled:
             spent = calibration.cpu_s()
             settled, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"settled_{mhz}", step, settle=True)

@@ -13,7 +13,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 config=signoff/furl.toml
-benches=(capbank null match tuning servo hold comparator offset tune gain txloss linearity search logic reset slice)
+benches=(capbank null match tuning servo hold comparator offset tune gain txloss linearity search calibration rejection agreement logic reset flow slice)
 
 command -v /usr/bin/time >/dev/null || { echo "error: /usr/bin/time is not installed" >&2; exit 1; }
 mkdir -p build/cpu_times
@@ -26,7 +26,7 @@ table=build/cpu_times.md
 
 for bench in "${benches[@]}"; do
   case $bench in
-    logic|reset) corner=() ; where=none ;;
+    logic|reset|flow) corner=() ; where=none ;;
     linearity)   corner=(--corner slow_hot) ; where=slow_hot ;;
     *)           corner=(--corner tt) ; where=tt ;;
   esac

@@ -23,7 +23,7 @@ BANK_DRIVERS = ("sg13g2_buf_4", "sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_2",
 BANK_CHECK_CODE = 0b10110101
 TUNING_ANCHORS = (0, 16, 32, 64, 96, 160, 255)
 DETECTOR_AMPLITUDES = (0, 0.004, 0.008, 0.014, 0.024, 0.04, 0.07, 0.12, 0.2, 0.34)
-DETECTOR_FIRST_STEP = 40e-9
+DETECTOR_FIRST_STEP = 200e-9
 DETECTOR_STEP = 200e-9
 DETECTOR_OPEN = 120e-9
 DETECTOR_FLATNESS = 0.01
@@ -31,8 +31,9 @@ DETECTOR_FLAT_FLOOR = 1e-6
 HOLD_MEMORY_PAIR = (0.04, 0.07)
 DETECTOR_MAX_STEP = 200e-12
 DETECTOR_WINDOW_PERIODS = 18
-DETECTOR_OPTIONS = "reltol=1e-5 trtol=700"
-HOLD_TRACK = 100e-9
+DETECTOR_OPTIONS = "reltol=1e-5 trtol=7000"
+HOLD_TRACK = 150e-9
+AZ_RELEASE = 5e-9
 HOLD_SPAN = 1.2e-6
 HOLD_PEDESTAL_DELAY = 20e-9
 HOLD_FIT_DELAY = 100e-9
@@ -499,6 +500,12 @@ def detector_sources(segments, vdd, rise=1e-9):
     return pwl(envelope + [(stop, segments[-1][1])]), pwl(sample + [(stop, vdd * segments[-1][2])]), stop
 
 
+def az_release(vdd, stop):
+    """AZ high for the operating point, where it gives the preamplifier's storage nodes
+    their only DC path, and low from a few nanoseconds on."""
+    return pwl([(0, vdd), (AZ_RELEASE, vdd), (AZ_RELEASE + 1e-9, 0), (stop, 0)])
+
+
 def detector_curve(drain, amplitudes=DETECTOR_AMPLITUDES, memory=HOLD_MEMORY_PAIR,
                    max_step=DETECTOR_MAX_STEP, carrier=915e6, name="detector"):
     """DC of DET against the carrier amplitude at the drain, and the hold's one-cycle memory.
@@ -507,15 +514,18 @@ def detector_curve(drain, amplitudes=DETECTOR_AMPLITUDES, memory=HOLD_MEMORY_PAI
     admittance (drain), because its drawn devices cost four times the rest of the deck,
     and its DC shift with the carrier reaches DET only through the detector's 5 pF input
     capacitor, so it is no part of the DC curve. Each step's amplitude is read from the
-    run. AZ is low, as in a sample cycle, so the preamplifier's live gate sits on DET.
+    run. AZ is low after the operating point, as in a sample cycle, so the preamplifier's
+    live gate sits on DET.
     """
     vdd = front.supply()
     segments = schedule(list(amplitudes), memory)
     envelope, sample, stop = detector_sources(segments, vdd)
-    body = receive_path(drain_drive(drain, carrier, envelope), sample=sample, az="0",
+    body = receive_path(drain_drive(drain, carrier, envelope), sample=sample, az=az_release(vdd, stop),
                         amplifier=False) + [
         "", "* the follower's gate floats behind 200 kohm, and Newton errors at the default",
-        "* tolerance pile up there as a drift of several uV per 100 ns",
+        "* tolerance pile up there as a drift of several uV per 100 ns. The time step is",
+        "* held at its maximum, which reads the curve closer to a fine step than a step",
+        "* that the truncation error moves about.",
         f".option {DETECTOR_OPTIONS}"]
     control = ["save v(rfout) v(det) v(held)", f"tran 10p {stop:.9g} 0 {max_step:.6g}",
                f"wrdata {name}.txt v(rfout) v(det) v(held)"]
@@ -577,8 +587,8 @@ def hold(drain, carrier=915e6, name="hold"):
     fall = HOLD_TRACK
     stop = fall + HOLD_SPAN
     sample = pwl([(0, vdd), (fall, vdd), (fall + 1e-9, 0), (stop, 0)])
-    body = receive_path(drain_drive(drain, carrier, "pwl(0 0 1 0)"), sample=sample, az="0",
-                        amplifier=False) + [
+    body = receive_path(drain_drive(drain, carrier, "pwl(0 0 1 0)"), sample=sample,
+                        az=az_release(vdd, stop), amplifier=False) + [
         "", "* the held node floats, and Newton errors at the default tolerance add up there",
         f".option {HOLD_OPTIONS}"]
     control = ["save v(held)", f"tran 1n {stop:.9g} 0 {HOLD_MAX_STEP:.6g}", f"wrdata {name}.txt v(held)"]

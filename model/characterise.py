@@ -6,6 +6,7 @@
 import os
 import resource
 import sys
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,13 +23,17 @@ BANK_DRIVERS = ("sg13g2_buf_4", "sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_2",
                 "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1")   # bits 7 to 0
 BANK_CHECK_CODE = 0b10110101
 TUNING_ANCHORS = (0, 16, 32, 64, 96, 160, 255)
+TUNING_CHECK_CODES = (5, 77, 131, 250)
 DETECTOR_AMPLITUDES = (0, 0.004, 0.008, 0.014, 0.024, 0.04, 0.07, 0.12, 0.2, 0.34)
 DETECTOR_FIRST_STEP = 200e-9
 DETECTOR_STEP = 200e-9
+DETECTOR_STEP_LONG = 300e-9
+DETECTOR_LARGE = 0.1
 DETECTOR_OPEN = 120e-9
 DETECTOR_FLATNESS = 0.01
 DETECTOR_FLAT_FLOOR = 1e-6
 HOLD_MEMORY_PAIR = (0.04, 0.07)
+DETECTOR_CHECK_STEP = 50e-12
 DETECTOR_MAX_STEP = 200e-12
 DETECTOR_WINDOW_PERIODS = 18
 DETECTOR_OPTIONS = "reltol=1e-5 trtol=7000"
@@ -106,7 +111,9 @@ def read_table(path, columns):
     if not path.is_file():
         raise SimulationError(f"ngspice wrote no {path.name}")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationError(f"garbled {path.name}: {error}") from None
     if table.shape[0] == 0 or table.shape[1] != columns:
@@ -168,6 +175,12 @@ def two_port(t_drive, r_drive):
     return np.array([[t_drive[0], r_drive[0]], [t_drive[1], r_drive[1]]], dtype=complex)
 
 
+def superposition_error(zero, bits, direct, code):
+    """Relative error in -Y21 of code built from code 0 and its set bits, against direct."""
+    summed = zero + sum(bits[bit] for bit in range(8) if code >> bit & 1)
+    return abs(summed[1, 0] - direct[1, 0]) / abs(direct[1, 0])
+
+
 def bank(carriers=front.CARRIERS):
     """Y of furl_capbank at code 0 and with each bit alone, and the superposition check."""
     vdd = front.supply()
@@ -205,9 +218,7 @@ def bank(carriers=front.CARRIERS):
     for position, carrier in enumerate(sorted(carriers)):
         zero = admittance[0][position]
         bits = np.array([admittance[1 << bit][position] - zero for bit in range(8)])
-        summed = zero + bits[[bit for bit in range(8) if BANK_CHECK_CODE >> bit & 1]].sum(axis=0)
-        direct = admittance[BANK_CHECK_CODE][position]
-        error = abs(summed[1, 0] - direct[1, 0]) / abs(direct[1, 0])
+        error = superposition_error(zero, bits, admittance[BANK_CHECK_CODE][position], BANK_CHECK_CODE)
         worst = max(worst, error)
         if error > 1e-3:
             raise SimulationError(f"the bank's bits do not add up at code {BANK_CHECK_CODE}, "
@@ -241,8 +252,9 @@ def dac_hold_control():
     return lines + ["destroy all"]
 
 
-def tuning_deck(copies=2):
-    """furl_dac on the tuning gates, with a second furl_tuning so that one ac gives both columns."""
+def tuning_deck(copies=2, holds=True):
+    """furl_dac on the tuning gates, with a second furl_tuning so that one ac gives both
+    columns. Without holds it is the plain deck that the design check compares with."""
     vdd = front.supply()
     body = ["* ports, currents into the tuning resistor; T carries 100 uV for the DC conductance",
             "Vt  T  0 dc 100u ac 1",
@@ -265,16 +277,18 @@ def tuning_deck(copies=2):
     # Each code's Newton iterations start from the last code's solution, and a driver or an
     # inverter that flips takes several of them. The sweep holds the code lines and their
     # complements at their levels through 1 milliohm, which leaves the DC solution as it is.
-    body += ["", "* code line holds for the sweep, opened for the ac points"]
-    for bit in range(8):
-        body += [f"Rhd{bit} D{bit} HD{bit} 1m", f"Bhd{bit} HD{bit} 0 v = {vdd:g}*gray(v(INDEX), {1 << bit})",
-                 f"Rhb{bit} xdac.d{bit}b HB{bit} 1m",
-                 f"Bhb{bit} HB{bit} 0 v = {vdd:g}*(1 - gray(v(INDEX), {1 << bit}))"]
+    if holds:
+        body += ["", "* code line holds for the sweep, opened for the ac points"]
+        for bit in range(8):
+            body += [f"Rhd{bit} D{bit} HD{bit} 1m",
+                     f"Bhd{bit} HD{bit} 0 v = {vdd:g}*gray(v(INDEX), {1 << bit})",
+                     f"Rhb{bit} xdac.d{bit}b HB{bit} 1m",
+                     f"Bhb{bit} HB{bit} 0 v = {vdd:g}*(1 - gray(v(INDEX), {1 << bit}))"]
 
-    # The servo nodes do not move with the code. Once the first operating point has pinned
-    # them, the servo loop needs no more gmin stepping.
-    body += ["", "* servo holds, open until the first operating point", *dac_holds(),
-             "", "* adjacent codes differ by about 1.5 mV at the gates, and the sweep must resolve",
+        # The servo nodes do not move with the code. Once the first operating point has
+        # pinned them, the servo loop needs no more gmin stepping.
+        body += ["", "* servo holds, open until the first operating point", *dac_holds()]
+    body += ["", "* adjacent codes differ by about 1.5 mV at the gates, and the sweep must resolve",
              "* the steps to well under 1 %, so every operating point is solved to reltol 1e-5",
              ".option reltol=1e-5 noopiter"]
     return deck("* tuning resistor two-port by DAC code", body, [])
@@ -473,14 +487,18 @@ def schedule(amplitudes, memory):
 
     Every curve step tracks with the hold. At the first amplitude of the memory pair the
     hold first stays open while DET settles, then takes a one-cycle sample; the pair's
-    lower amplitude follows the same way, and the curve then goes on upward.
+    lower amplitude follows the same way, and the curve then goes on upward. A step that
+    starts from further below, or at a large amplitude, where the follower's gate takes
+    longer to settle when hot, lasts longer.
     """
     low, high = memory
     segments = [("curve", amplitudes[0], True, DETECTOR_FIRST_STEP)]
     for amplitude in amplitudes[1:]:
         if amplitude == high:
             segments += [("open", high, False, DETECTOR_OPEN), ("rise", high, True, CLOCK)]
-        segments.append(("curve", amplitude, True, DETECTOR_STEP))
+        long = amplitude >= DETECTOR_LARGE or segments[-1][0] == "fall"
+        settle = DETECTOR_STEP_LONG if long else DETECTOR_STEP
+        segments.append(("curve", amplitude, True, settle))
         if amplitude == high:
             segments += [("open", low, False, DETECTOR_OPEN), ("fall", low, True, CLOCK)]
     return segments
@@ -541,7 +559,7 @@ def read_detector_run(time, drain, detector, held, segments, carrier):
     window = DETECTOR_WINDOW_PERIODS / carrier
     amplitude, output = [], []
     before = target = None
-    memory = {}
+    memory, worst = {}, 0.0
     end = 0.0
     for number, (name, level, _, duration) in enumerate(segments):
         start, end = end, end + duration
@@ -552,7 +570,9 @@ def read_detector_run(time, drain, detector, held, segments, carrier):
             last = window_mean(time, detector, end - window, end)
             drift = last - window_mean(time, detector, end - 2 * window, end - window)
             reference = output[-1] if name == "curve" and output else np.interp(start, time, held)
-            if abs(drift) > DETECTOR_FLATNESS * abs(last - reference) + DETECTOR_FLAT_FLOOR:
+            allowed = DETECTOR_FLATNESS * abs(last - reference) + DETECTOR_FLAT_FLOOR
+            worst = max(worst, abs(drift) / allowed)
+            if abs(drift) > allowed:
                 raise SimulationError(f"DET still moves at the end of detector segment {number} "
                                       f"({name}, {level * 1e3:.1f} mV): {drift * 1e6:.2f} uV in the last "
                                       f"{window * 1e9:.1f} ns against a step of {(last - reference) * 1e6:.1f} uV")
@@ -566,7 +586,7 @@ def read_detector_run(time, drain, detector, held, segments, carrier):
             memory[name] = hold_memory(before, final, target)
     if set(memory) != {"rise", "fall"}:
         raise SimulationError("the detector run gave no hold memory")
-    return np.array(amplitude), np.array(output), memory["rise"], memory["fall"]
+    return np.array(amplitude), np.array(output), memory["rise"], memory["fall"], worst
 
 
 def hold_memory(before, final, target):
@@ -916,6 +936,8 @@ def characterise(carriers=front.CARRIERS, report=None, failures=None):
 
     if "bank" in results:
         report("bank_superposition_error", results["bank"][2])
+    if "detector" in results:
+        report("detector_drift_of_allowed", results["detector"][4])
     if "offset" in results:
         report("comparator_offset_resolution_v", results["offset"][1])
     return Characterisation(
@@ -979,6 +1001,68 @@ def figures(result, carrier=915e6):
     return rows
 
 
+# ------------------------------------------------------------------------------
+# Design check of the shortcuts, outside CI
+# ------------------------------------------------------------------------------
+
+def read_two_ports(folder, name, code, index, carriers):
+    drives = []
+    for port in "tr":
+        table = read_table(folder / f"{name}_{code}_{port}.txt", 6)
+        check_frequencies(table[index, 0], carriers)
+        drives.append(table[:, 1] + 1j * table[:, 2])
+        drives.append(table[:, 4] + 1j * table[:, 5])
+    return [two_port((drives[0][i], drives[1][i]), (drives[2][i], drives[3][i])) for i in index]
+
+
+def tuning_direct(codes, carriers=front.CARRIERS):
+    """Y of the tuning resistor at a few codes the plain way: one copy, no holds, and a
+    fresh operating point for each code and each port."""
+    sweep, index = ac_sweep(carriers)
+    gray = gray_order()
+    with front.Session(tuning_deck(copies=1, holds=False), "tuning_direct") as session:
+        for code in codes:
+            lines = [f"alter vindex dc = {gray.index(code)}"]
+            for port, (t_mag, r_mag) in (("t", (1, 0)), ("r", (0, 1))):
+                lines += [f"alter vt acmag = {t_mag}", f"alter vr acmag = {r_mag}", sweep,
+                          "let it = -i(vt)", "let ir = -i(vr)", f"wrdata direct_{code}_{port}.txt it ir",
+                          "destroy all"]
+            session.command(lines)
+    folder = front.output_folder()
+    return {code: dict(zip(sorted(carriers), read_two_ports(folder, "direct", code, index, carriers)))
+            for code in codes}
+
+
+def square_law_error(amplitude, rise, reference_amplitude, reference_rise):
+    """Relative error of rise/amplitude^2 against a reference curve, interpolated in log amplitude."""
+    keep = reference_amplitude > 1e-4
+    coefficient = reference_rise[keep] / reference_amplitude[keep] ** 2
+    points = amplitude > 1e-4
+    expected = np.interp(np.log(amplitude[points]), np.log(reference_amplitude[keep]), coefficient)
+    return rise[points] / amplitude[points] ** 2 / expected - 1
+
+
+def check(codes=TUNING_CHECK_CODES, fine_step=DETECTOR_CHECK_STEP):
+    """The tuning table against the plain deck, and the detector run against a finer step."""
+    table = tuning()
+    direct = tuning_direct(codes)
+    for carrier in front.CARRIERS:
+        for code in codes:
+            difference = table[carrier][code] - direct[code][carrier]
+            relative = abs(difference[1, 0]) / abs(direct[code][carrier][1, 0])
+            print(f"tuning at {carrier / 1e6:.0f} MHz, code {code}: largest |dY| "
+                  f"{abs(difference).max() * 1e6:.3f} uS, -Y21 off by {relative * 100:.4f} %")
+    drain = amplifier()[2][915e6]
+    coarse = detector_curve(drain, name="detector_coarse")
+    fine = detector_curve(drain, max_step=fine_step, name="detector_fine")
+    errors = square_law_error(coarse[0], coarse[1] - coarse[1][0], fine[0], fine[1] - fine[1][0])
+    for amplitude, error in zip(coarse[0][coarse[0] > 1e-4], errors):
+        print(f"detector at {amplitude * 1e3:.2f} mV: rise/amplitude^2 off by {error * 100:+.3f} % "
+              f"against {fine_step * 1e12:.0f} ps")
+    print(f"hold memory: rise {coarse[2] * 100:.3f} % and fall {coarse[3] * 100:.3f} %, against "
+          f"{fine[2] * 100:.3f} % and {fine[3] * 100:.3f} % at {fine_step * 1e12:.0f} ps")
+
+
 def main():
     """Print every figure that the items give, and fail if any item failed."""
     extras, failures = [], {}
@@ -988,10 +1072,12 @@ def main():
     for name, value in extras:
         if name.endswith("_v"):
             name, value = name[:-2] + "_uv", value * 1e6
+        elif name in ("bank_superposition_error", "detector_drift_of_allowed"):
+            name, value = name + "_pct", value * 100
         print(f"{name} = {value:.6g}")
     if failures:
         raise SimulationError("; ".join(f"{item}: {reason}" for item, reason in failures.items()))
 
 
 if __name__ == "__main__":
-    front.guarded(main)
+    front.guarded(check if sys.argv[1:] == ["--check"] else main)

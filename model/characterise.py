@@ -17,41 +17,54 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import furl_front as front  # noqa: E402
 from furl_front import SimulationError  # noqa: E402
 
-STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CLOCK = 100e-9
-BANK_DRIVERS = ("sg13g2_buf_4", "sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_2",
-                "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1")   # bits 7 to 0
-BANK_CHECK_CODE = 0b10110101
-TUNING_ANCHORS = (0, 16, 32, 64, 96, 160, 255)
-TUNING_CHECK_CODES = (5, 77, 131, 250)
-DETECTOR_AMPLITUDES = (0, 0.004, 0.008, 0.014, 0.024, 0.04, 0.07, 0.12, 0.2, 0.34)
-DETECTOR_FIRST_STEP = 200e-9
-DETECTOR_STEP = 200e-9
-DETECTOR_STEP_LONG = 300e-9
-DETECTOR_LARGE = 0.1
-DETECTOR_OPEN = 120e-9
-DETECTOR_FLATNESS = 0.01
-DETECTOR_FLAT_FLOOR = 1e-6
-HOLD_MEMORY_PAIR = (0.04, 0.07)
-DETECTOR_CHECK_STEP = 50e-12
-DETECTOR_MAX_STEP = 200e-12
-DETECTOR_WINDOW_PERIODS = 18
-DETECTOR_OPTIONS = "reltol=1e-5 trtol=7000"
-HOLD_TRACK = 150e-9
-AZ_RELEASE = 5e-9
-HOLD_SPAN = 1.2e-6
-HOLD_PEDESTAL_DELAY = 20e-9
-HOLD_FIT_DELAY = 100e-9
-HOLD_MAX_STEP = 5e-9
-HOLD_OPTIONS = "reltol=1e-5"
-OFFSET_IDLE = 200e-9
-OFFSET_SLOT = 7
-OFFSET_COUNT = 11
-OFFSET_RANGE = 1.3e-3
-OFFSET_RESOLUTION = 10e-6
-OFFSET_MAX_STEP = 50e-9
-OFFSET_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
+STDCELL  = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CLOCK    = 100e-9
 DAC_HELD = front.HELD["xfurl.xdac"]
+
+# bank
+BANK_DRIVERS    = ("sg13g2_buf_4", "sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_2",
+                   "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1")   # bits 7 to 0
+BANK_CHECK_CODE = 0b10110101
+
+# tuning resistor
+TUNING_ANCHORS     = (0, 16, 32, 64, 96, 160, 255)
+TUNING_CHECK_CODES = (5, 77, 131, 250)
+
+# detector curve and hold memory
+DETECTOR_AMPLITUDES     = (0, 0.004, 0.008, 0.014, 0.024, 0.04, 0.07, 0.12, 0.2, 0.34)
+HOLD_MEMORY_PAIR        = (0.04, 0.07)
+DETECTOR_FIRST_STEP     = 200e-9
+DETECTOR_STEP           = 200e-9
+DETECTOR_STEP_LONG      = 300e-9
+DETECTOR_LARGE          = 0.1
+DETECTOR_OPEN           = 120e-9
+DETECTOR_WINDOW_PERIODS = 18
+DETECTOR_FLATNESS       = 0.01
+DETECTOR_FLAT_FLOOR     = 1e-6
+DETECTOR_MAX_STEP       = 200e-12
+DETECTOR_CHECK_STEP     = 50e-12
+DETECTOR_OPTIONS        = "reltol=1e-5 trtol=7000"
+AZ_RELEASE              = 5e-9
+
+# hold pedestal and droop
+HOLD_TRACK          = 150e-9
+HOLD_SPAN           = 1.2e-6
+HOLD_PEDESTAL_DELAY = 20e-9
+HOLD_FIT_DELAY      = 100e-9
+HOLD_MAX_STEP       = 5e-9
+HOLD_OPTIONS        = "reltol=1e-5"
+
+# comparator offset
+OFFSET_IDLE       = 200e-9
+OFFSET_SLOT       = 7          # cycles
+OFFSET_COUNT      = 11
+OFFSET_RANGE      = 1.3e-3     # probe, about 1 mV at the input
+OFFSET_RESOLUTION = 10e-6
+OFFSET_MAX_STEP   = 50e-9
+OFFSET_OPTIONS    = "method=gear reltol=1e-4 rshunt=1e12"
+
+# noise
+NOISE_BAND = "dec 20 1e5 1e10"
 
 
 @dataclass
@@ -175,6 +188,17 @@ def two_port(t_drive, r_drive):
     return np.array([[t_drive[0], r_drive[0]], [t_drive[1], r_drive[1]]], dtype=complex)
 
 
+def read_two_ports(folder, name, code, index, carriers):
+    """Y at each carrier from the files of a T drive and an R drive (frequency, re, im per vector)."""
+    drives = []
+    for port in "tr":
+        table = read_table(folder / f"{name}_{code}_{port}.txt", 6)
+        check_frequencies(table[index, 0], carriers)
+        drives.append(table[:, 1] + 1j * table[:, 2])
+        drives.append(table[:, 4] + 1j * table[:, 5])
+    return [two_port((drives[0][i], drives[1][i]), (drives[2][i], drives[3][i])) for i in index]
+
+
 def superposition_error(zero, bits, direct, code):
     """Relative error in -Y21 of code built from code 0 and its set bits, against direct."""
     summed = zero + sum(bits[bit] for bit in range(8) if code >> bit & 1)
@@ -202,17 +226,8 @@ def bank(carriers=front.CARRIERS):
     front.run(deck("* cap-bank two-port by code", body, control, bias=False), "bank")
 
     folder = front.output_folder()
-    admittance = {}
-    for number, code in enumerate(codes):
-        drives = []
-        for port in "tr":
-            # wrdata gives frequency, re, im for each vector
-            table = read_table(folder / f"bank_{number}_{port}.txt", 6)
-            check_frequencies(table[index, 0], carriers)
-            drives.append(table[:, 1] + 1j * table[:, 2])
-            drives.append(table[:, 4] + 1j * table[:, 5])
-        admittance[code] = [two_port((drives[0][i], drives[1][i]), (drives[2][i], drives[3][i]))
-                            for i in index]
+    admittance = {code: read_two_ports(folder, "bank", number, index, carriers)
+                  for number, code in enumerate(codes)}
 
     bank_zero, bank_bits, worst = {}, {}, 0.0
     for position, carrier in enumerate(sorted(carriers)):
@@ -780,8 +795,6 @@ def noise_deck(drain, carrier=915e6):
     return deck("* comparator, detector and hold noise from .noise", body, [], bias=False)
 
 
-NOISE_BAND = "dec 20 1e5 1e10"
-
 
 def noise(drain, carrier=915e6, name="noise"):
     """Input-referred rms noise of the comparator, the detector and the hold, from .noise.
@@ -1004,16 +1017,6 @@ def figures(result, carrier=915e6):
 # ------------------------------------------------------------------------------
 # Design check of the shortcuts, outside CI
 # ------------------------------------------------------------------------------
-
-def read_two_ports(folder, name, code, index, carriers):
-    drives = []
-    for port in "tr":
-        table = read_table(folder / f"{name}_{code}_{port}.txt", 6)
-        check_frequencies(table[index, 0], carriers)
-        drives.append(table[:, 1] + 1j * table[:, 2])
-        drives.append(table[:, 4] + 1j * table[:, 5])
-    return [two_port((drives[0][i], drives[1][i]), (drives[2][i], drives[3][i])) for i in index]
-
 
 def tuning_direct(codes, carriers=front.CARRIERS):
     """Y of the tuning resistor at a few codes the plain way: one copy, no holds, and a

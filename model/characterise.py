@@ -55,10 +55,12 @@ HOLD_MAX_STEP       = 5e-9
 HOLD_OPTIONS        = "reltol=1e-5"
 
 # comparator offset
-OFFSET_IDLE       = 200e-9
+OFFSET_IDLE       = 600e-9
 OFFSET_SLOT       = 7          # cycles
 OFFSET_COUNT      = 11
 OFFSET_RANGE      = 1.3e-3     # probe, about 1 mV at the input
+OFFSET_PROBE      = 105e-9
+OFFSET_RETURN     = 85e-9
 OFFSET_RESOLUTION = 10e-6
 OFFSET_MAX_STEP   = 50e-9
 OFFSET_OPTIONS    = "method=gear reltol=1e-4 rshunt=1e12"
@@ -667,10 +669,22 @@ def offset_sources(vdd, count):
             points += [(end, level), (end + edge, 0.0)]
         return pwl(points + [(stop, 0.0)])
 
-    sample = pulses([(0.0, starts[0] + CLOCK)] + [(t, t + CLOCK) for t in starts[1:]], vdd)
-    az = pulses([(0.0, starts[0] - CLOCK)] + [(t + 2 * CLOCK, t + 5 * CLOCK) for t in starts], vdd)
+    # Before the first slot the hold tracks with AZ high for the operating point, then
+    # AZ rises once more with the hold open, so that the first sample, like every later
+    # one, starts from a held value that carries the charge of an auto-zero.
+    sample = pulses([(0.0, 1.5 * CLOCK)] + [(t, t + CLOCK) for t in starts], vdd)
+    az = pulses([(0.0, CLOCK), (2 * CLOCK, 5 * CLOCK)] + [(t + 2 * CLOCK, t + 5 * CLOCK) for t in starts], vdd)
     strobe = pulses([(t + 6 * CLOCK, t + 7 * CLOCK) for t in starts], vdd)
-    shape = pulses([(t, t + CLOCK + 10e-9) for t in starts], 1.0)
+    # Each probe is followed, while the hold is open, by one of the opposite sign and equal
+    # area. The detector's 5 pF input and its 200 kohm bias pass a lone probe on as a tail
+    # of about a tenth of it over 1 us, which shifted later inputs by up to 30 uV.
+    shape = [(0.0, 0.0)]
+    for t in starts:
+        shape += [(t, 0.0), (t + edge, 1.0), (t + OFFSET_PROBE, 1.0),
+                  (t + OFFSET_PROBE + edge, -OFFSET_PROBE / OFFSET_RETURN),
+                  (t + OFFSET_PROBE + OFFSET_RETURN, -OFFSET_PROBE / OFFSET_RETURN),
+                  (t + OFFSET_PROBE + OFFSET_RETURN + edge, 0.0)]
+    shape = pwl(shape + [(stop, 0.0)])
     window = pulses([(t + 6 * CLOCK + 40e-9, t + 6 * CLOCK + 90e-9) for t in starts[:-2]], 1.0)
 
     # The approximation starts from zero and halves its step at each decision. The last

@@ -676,8 +676,8 @@ def offset_sources(vdd, count):
     az = pulses([(0.0, CLOCK), (2 * CLOCK, 5 * CLOCK)] + [(t + 2 * CLOCK, t + 5 * CLOCK) for t in starts], vdd)
     strobe = pulses([(t + 6 * CLOCK, t + 7 * CLOCK) for t in starts], vdd)
     # Each probe is followed, while the hold is open, by one of the opposite sign and equal
-    # area. The detector's 5 pF input and its 200 kohm bias pass a lone probe on as a tail
-    # of about a tenth of it over 1 us, which shifted later inputs by up to 30 uV.
+    # area, because the detector's 5 pF input and 200 kohm bias turn a lone probe into a
+    # tail on its gate, about a tenth of the probe, that lasts about 1 us.
     shape = [(0.0, 0.0)]
     for t in starts:
         shape += [(t, 0.0), (t + edge, 1.0), (t + OFFSET_PROBE, 1.0),
@@ -688,8 +688,8 @@ def offset_sources(vdd, count):
     window = pulses([(t + 6 * CLOCK + 40e-9, t + 6 * CLOCK + 90e-9) for t in starts[:-2]], 1.0)
 
     # The approximation starts from zero and halves its step at each decision. The last
-    # two probes put the input near +1 mV and then -1 mV; they come last because each
-    # large probe leaves the detector's input capacitor a tail of about a tenth of it.
+    # two probes put the input near +1 mV and then -1 mV; they come last so that their
+    # tails reach no decision that counts.
     fixed = [(0.0, 0.0), (starts[-2] - 50e-9, 0.0), (starts[-2] - 40e-9, -OFFSET_RANGE),
              (starts[-1] - 50e-9, -OFFSET_RANGE), (starts[-1] - 40e-9, OFFSET_RANGE), (stop, OFFSET_RANGE)]
     steps = [(0.0, 0.0)]

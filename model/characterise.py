@@ -24,7 +24,8 @@ DAC_HELD = front.HELD["xfurl.xdac"]
 # bank
 BANK_DRIVERS    = ("sg13g2_buf_4", "sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_2",
                    "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1")   # bits 7 to 0
-BANK_CHECK_CODE = 0b10110101
+BANK_CHECK_CODES = (0b10110101, 0b11111111)
+BANK_PAIRS = [(low, high) for high in range(8) for low in range(high)]
 
 # tuning resistor
 TUNING_ANCHORS     = (0, 16, 32, 64, 96, 160, 255)
@@ -76,6 +77,7 @@ class Characterisation:
     cpu_s: dict
     bank_zero: dict
     bank_bits: dict
+    bank_pairs: dict
     tuning: dict
     amplifier_input: dict
     amplifier_gain: dict
@@ -201,14 +203,25 @@ def read_two_ports(folder, name, code, index, carriers):
     return [two_port((drives[0][i], drives[1][i]), (drives[2][i], drives[3][i])) for i in index]
 
 
-def superposition_error(zero, bits, direct, code):
-    """Relative error in -Y21 of code built from code 0 and its set bits, against direct."""
-    summed = zero + sum(bits[bit] for bit in range(8) if code >> bit & 1)
+def bank_sum(zero, bits, pairs, code):
+    """Y of a code from code 0, each set bit's step and each set pair's interaction."""
+    total = zero + sum(bits[bit] for bit in range(8) if code >> bit & 1)
+    return total + sum(pairs[low, high] for low, high in BANK_PAIRS if code >> low & 1 and code >> high & 1)
+
+
+def superposition_error(zero, bits, pairs, direct, code):
+    """Relative error in -Y21 of code built from code 0, its set bits and their pairs, against direct."""
+    summed = bank_sum(zero, bits, pairs, code)
     return abs(summed[1, 0] - direct[1, 0]) / abs(direct[1, 0])
 
 
 def bank(carriers=front.CARRIERS):
-    """Y of furl_capbank at code 0 and with each bit alone, and the superposition check."""
+    """Y of furl_capbank at code 0, with each bit alone and each pair of bits, and the check codes.
+
+    The drawn bank's switch nodes couple to each other by a few fF, so an off bit's node
+    moves with its neighbour's and single-bit steps add up to about 2 LSB more than code
+    255. The pairs' interactions take that up.
+    """
     vdd = front.supply()
     body = ["* ports, currents into the bank", "Vt T 0 dc 0 ac 1", "Vr R 0 dc 0 ac 0", "",
             "* code sources and gate drivers as in the canceller"]
@@ -217,7 +230,8 @@ def bank(carriers=front.CARRIERS):
     body += ["", "Xbank T R B7 B6 B5 B4 B3 B2 B1 B0 VSS furl_capbank"]
     sweep, index = ac_sweep(carriers)
 
-    codes = [0, *(1 << bit for bit in range(8)), BANK_CHECK_CODE]
+    codes = [0, *(1 << bit for bit in range(8)), *((1 << low) | (1 << high) for low, high in BANK_PAIRS),
+             *BANK_CHECK_CODES]
     control = []
     for number, code in enumerate(codes):
         control += code_lines("c", code, vdd)
@@ -231,18 +245,23 @@ def bank(carriers=front.CARRIERS):
     admittance = {code: read_two_ports(folder, "bank", number, index, carriers)
                   for number, code in enumerate(codes)}
 
-    bank_zero, bank_bits, worst = {}, {}, 0.0
+    bank_zero, bank_bits, bank_pairs, worst = {}, {}, {}, 0.0
     for position, carrier in enumerate(sorted(carriers)):
         zero = admittance[0][position]
         bits = np.array([admittance[1 << bit][position] - zero for bit in range(8)])
-        error = superposition_error(zero, bits, admittance[BANK_CHECK_CODE][position], BANK_CHECK_CODE)
-        worst = max(worst, error)
-        if error > 1e-3:
-            raise SimulationError(f"the bank's bits do not add up at code {BANK_CHECK_CODE}, "
-                                  f"{carrier / 1e6:.0f} MHz: -Y21 off by {error:.2e}")
+        pairs = np.zeros((8, 8, 2, 2), dtype=complex)
+        for low, high in BANK_PAIRS:
+            pairs[low, high] = admittance[(1 << low) | (1 << high)][position] - zero - bits[low] - bits[high]
+        for code in BANK_CHECK_CODES:
+            error = superposition_error(zero, bits, pairs, admittance[code][position], code)
+            worst = max(worst, error)
+            if error > 1e-3:
+                raise SimulationError(f"the bank's bits and pairs do not add up at code {code}, "
+                                      f"{carrier / 1e6:.0f} MHz: -Y21 off by {error:.2e}")
         bank_zero[carrier] = zero
         bank_bits[carrier] = bits
-    return bank_zero, bank_bits, worst
+        bank_pairs[carrier] = pairs
+    return bank_zero, bank_bits, bank_pairs, worst
 
 
 # ------------------------------------------------------------------------------
@@ -962,14 +981,15 @@ def characterise(carriers=front.CARRIERS, report=None, failures=None):
         return value if value is None or index is None else value[index]
 
     if "bank" in results:
-        report("bank_superposition_error", results["bank"][2])
+        report("bank_superposition_error", results["bank"][3])
     if "detector" in results:
         report("detector_drift_of_allowed", results["detector"][4])
     if "offset" in results:
         report("comparator_offset_resolution_v", results["offset"][1])
     return Characterisation(
         corner=os.environ.get("SIGNOFF_CORNER", ""), seed=sample_seed(), cpu_s=cpu,
-        bank_zero=part("bank", 0), bank_bits=part("bank", 1), tuning=part("tuning"),
+        bank_zero=part("bank", 0), bank_bits=part("bank", 1), bank_pairs=part("bank", 2),
+        tuning=part("tuning"),
         amplifier_input=part("amplifier", 0), amplifier_gain=part("amplifier", 1),
         detector_amplitude_v=part("detector", 0), detector_output_v=part("detector", 1),
         hold_memory_rise=part("detector", 2), hold_memory_fall=part("detector", 3),
@@ -988,7 +1008,7 @@ def figures(result, carrier=915e6):
     rows = []
     if result.bank_zero is not None:
         zero = result.bank_zero[carrier]
-        full = zero + result.bank_bits[carrier].sum(axis=0)
+        full = bank_sum(zero, result.bank_bits[carrier], result.bank_pairs[carrier], 255)
         rows += [("bank_c_min_pf", (-zero[1, 0] / (1j * omega)).real * 1e12),
                  ("bank_c_max_pf", (-full[1, 0] / (1j * omega)).real * 1e12),
                  ("bank_lsb_ff", (-result.bank_bits[carrier][0, 1, 0] / (1j * omega)).real * 1e15),

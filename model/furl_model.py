@@ -160,6 +160,14 @@ def finite(name, value, shape=None):
     return value
 
 
+def bank_admittance(zero, bits, pairs):
+    """Y of the bank at every code: code 0, each set bit's step and each set pair's interaction."""
+    set_bits = cap_bits(np.arange(CODES))
+    both = set_bits[:, :, None] * set_bits[:, None, :]
+    return zero + np.einsum("cb,bij->cij", set_bits, bits) + np.einsum("clh,lhij->cij", both, np.triu(
+        np.ones((8, 8)), 1)[:, :, None, None] * pairs)
+
+
 class Canceller:
     """Rejection, drain amplitude and detector output of every code pair, from one characterisation."""
 
@@ -169,6 +177,7 @@ class Canceller:
         for carrier in CARRIERS_HZ:
             for name, table, shape in (("bank_zero", blocks.bank_zero, (2, 2)),
                                        ("bank_bits", blocks.bank_bits, (8, 2, 2)),
+                                       ("bank_pairs", blocks.bank_pairs, (8, 8, 2, 2)),
                                        ("tuning", blocks.tuning, (CODES, 2, 2))):
                 if carrier not in table:
                     raise ModelError(f"{name} has no entry at {carrier / 1e6:.0f} MHz")
@@ -190,12 +199,14 @@ class Canceller:
             if not 0 <= getattr(blocks, name) < 1:
                 raise ModelError(f"{name} of {getattr(blocks, name)!r} is not a fraction")
 
+    def bank(self, carrier):
+        blocks = self.blocks
+        return bank_admittance(blocks.bank_zero[carrier], blocks.bank_bits[carrier], blocks.bank_pairs[carrier])
+
     # admittances for every (cap, dac), shape (256, 256)
     def admittances(self, carrier):
         w = 2 * math.pi * carrier
-        bank = self.blocks.bank_zero[carrier] + np.einsum("cb,bij->cij", cap_bits(np.arange(CODES)),
-                                                         self.blocks.bank_bits[carrier])
-        bank_series, bank_t, bank_r = split_two_port(bank)
+        bank_series, bank_t, bank_r = split_two_port(self.bank(carrier))
         tune_series, tune_t, tune_r = split_two_port(self.blocks.tuning[carrier])
 
         balance = (winding_admittance(carrier) + 1j * w * self.loads["TR"]
@@ -240,9 +251,7 @@ class Canceller:
     def cap_spread_lsb(self, carrier):
         """Largest departure of the bank's capacitance from a straight line through codes 0 and 255, in LSB."""
         w = 2 * math.pi * carrier
-        bank = self.blocks.bank_zero[carrier] + np.einsum("cb,bij->cij", cap_bits(np.arange(CODES)),
-                                                         self.blocks.bank_bits[carrier])
-        capacitance = split_two_port(bank)[0].imag / w
+        capacitance = split_two_port(self.bank(carrier))[0].imag / w
         line = np.linspace(capacitance[0], capacitance[-1], CODES)
         lsb = (capacitance[-1] - capacitance[0]) / (CODES - 1)
         return float(np.max(np.abs(capacitance - line)) / lsb)
@@ -281,7 +290,7 @@ class Canceller:
 # Fixed cases for the logic bench
 # ------------------------------------------------------------------------------
 
-TABLES = ("bank_zero", "bank_bits", "tuning", "amplifier_input", "amplifier_gain")
+TABLES = ("bank_zero", "bank_bits", "bank_pairs", "tuning", "amplifier_input", "amplifier_gain")
 CURVES = ("detector_amplitude_v", "detector_output_v")
 ERRORS = ("hold_pedestal_v", "hold_droop_v_per_s", "hold_memory_rise", "hold_memory_fall",
           "comparator_offset_v", "comparator_noise_v", "detector_noise_v", "hold_noise_v")

@@ -176,10 +176,18 @@ def test_superposition_of_independent_bits():
     zero = np.array([[1j * omega * 2.7e-12, -1j * omega * 1.7e-12],
                      [-1j * omega * 1.7e-12, 1j * omega * 2.2e-12]])
     bits = np.array([[[1j, -1j], [-1j, 1j]]]) * omega * 12.5e-15 * (2 ** np.arange(8))[:, None, None]
+    pairs = np.zeros((8, 8, 2, 2), dtype=complex)
+    pairs[3, 4] = np.array([[1j, -1j], [-1j, 1j]]) * omega * 5e-15
     code = 0b10110101
     direct = zero + sum(bits[bit] for bit in range(8) if code >> bit & 1)
-    assert ch.superposition_error(zero, bits, direct, code) == pytest.approx(0, abs=1e-12)
-    assert ch.superposition_error(zero, bits, direct * 1.002, code) == pytest.approx(0.002 / 1.002, rel=1e-6)
+    assert ch.superposition_error(zero, bits, pairs, direct, code) == pytest.approx(0, abs=1e-12)
+    assert ch.superposition_error(zero, bits, pairs, direct * 1.002, code) == pytest.approx(0.002 / 1.002, rel=1e-6)
+
+    # bits 3 and 4 both set: their interaction counts
+    code = 0b00011001
+    direct = zero + bits[0] + bits[3] + bits[4] + pairs[3, 4]
+    assert ch.superposition_error(zero, bits, pairs, direct, code) == pytest.approx(0, abs=1e-12)
+    assert ch.superposition_error(zero, bits, np.zeros_like(pairs), direct, code) > 1e-4
 
 
 def test_tuning_table_known_answer():

@@ -34,6 +34,7 @@ class Blocks:
     """Ideal blocks: an exact binary bank, a tuning conductance in steps of 0.4 %."""
     bank_zero: dict = field(default_factory=dict)
     bank_bits: dict = field(default_factory=dict)
+    bank_pairs: dict = field(default_factory=dict)
     tuning: dict = field(default_factory=dict)
     amplifier_input: dict = field(default_factory=dict)
     amplifier_gain: dict = field(default_factory=dict)
@@ -57,6 +58,7 @@ class Blocks:
             w = 2 * math.pi * carrier
             self.bank_zero[carrier] = two_port(1j * w * 1.7e-12, shunt_r=1j * w * 0.3e-12)
             self.bank_bits[carrier] = np.array([two_port(1j * w * LSB_F * 2 ** bit) for bit in range(8)])
+            self.bank_pairs[carrier] = np.zeros((8, 8, 2, 2), dtype=complex)
             conductance = TUNING_BASE_S * (1 + TUNING_STEP) ** np.arange(256)
             self.tuning[carrier] = np.array([two_port(g, shunt_r=1 / 20e3) for g in conductance])
             self.amplifier_input[carrier] = 0.01 + 0j
@@ -183,6 +185,18 @@ def test_decision_noise_counts_the_detector_on_both_sides():
     assert canceller.decision_noise_v() == pytest.approx(math.sqrt(70e-6 ** 2 + 2 * 45e-6 ** 2 + 43e-6 ** 2))
 
 
+def test_bank_pairs_add_where_both_bits_are_set():
+    carrier = 915e6
+    w = 2 * math.pi * carrier
+    blocks = Blocks()
+    blocks.bank_pairs[carrier][6, 7] = two_port(1j * w * 2 * LSB_F)
+    blocks.bank_pairs[carrier][7, 6] = two_port(1j * w * 50 * LSB_F)   # below the diagonal, never used
+    series = model.split_two_port(model.Canceller(blocks, NO_LOADS).bank(carrier))[0].imag / w
+    steps = np.rint((series - series[0]) / LSB_F).astype(int)
+    assert steps[0b10000000] == 128 and steps[0b01000000] == 64
+    assert steps[0b11000000] == 194 and steps[0b11000001] == 195
+
+
 def test_ideal_tuning_step_and_cap_spread():
     canceller = model.Canceller(Blocks(), NO_LOADS)
     assert canceller.conductance_step_pct(915e6) == pytest.approx(100 * TUNING_STEP / (1 + TUNING_STEP), rel=1e-6)
@@ -200,6 +214,7 @@ def without(table, carrier):
 @pytest.mark.parametrize("spoil", [
     lambda b: replace(b, tuning=without(b.tuning, 866e6)),
     lambda b: replace(b, bank_bits={c: v[:7] for c, v in b.bank_bits.items()}),
+    lambda b: replace(b, bank_pairs={c: v[:7] for c, v in b.bank_pairs.items()}),
     lambda b: replace(b, amplifier_gain={c: complex("nan") for c in b.amplifier_gain}),
     lambda b: replace(b, detector_output_v=b.detector_output_v[:-1].copy()),
     lambda b: replace(b, detector_amplitude_v=b.detector_amplitude_v[1:], detector_output_v=b.detector_output_v[1:]),

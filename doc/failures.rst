@@ -257,3 +257,33 @@ The fifth attempt aimed at a balance change B of N + 8 dB or more at both carrie
 B stayed short of 80 dB, and with the present bank the row is met at -1.27 dB (entry 36), while the attempt's circuit read it missed at the codes its trim found. The attempt was therefore not taken, and the pair, the DAC and the tuning layout stay as in entries 35 and 36. The runs show two things for the next revision. The DAC's output resistance, not a buffer, is what the longer pair needed, and the row's figure follows the depth of the null that the trim search lands on as much as the pair's own change, so a pair that is only 12 dB better is not enough to make the row safe.
 
 The same attempt was finished afterwards without the G1 capacitor and with four 8 um fingers in each 32 um tree, because one 32 um finger gave 27.4 kohm at slow_cold against 0.80 kohm for four. On the bank of entry 31 the linearity bench read B of 76.2 and 78.1 dB and the row -0.20 dB at slow_hot. dac_step kept 0.1 % or less at the strobe, and the tuning, servo, null, cancel and supply rows held. The runs are design runs outside CI, on branch h4. The attempt is not merged, because it came too late to run CI on it with the bank of entry 33. A G1-to-T capacitor of 205 fF read B of 86 to 88 dB in window decks with the gate DC held, but only 68 dB in the bench. The bench's 24 ns window does not let the gate network's charge relax, so that capacitor needs a longer gate settle before it can be judged.
+
+42. Flow reports held one corner
+--------------------------------
+
+With CORNERS set to slow and fast, the stock flow's final metrics hold only the worse slack of the two corners, and the power of the last corner, because both corners write the same key. A hook in the final report (flow/final_corners.tcl) now writes each corner's worst setup and hold slack into the flow's own metrics in the same session, and the flow script fails unless the lower of the two equals the flow's own worst. The report's 'Corner:' lines also head every path report, so the power is read from the report_power section alone. The platform's Liberty files are older than the kit's (0.1.3 against 0.1.4), so the flow names the kit's slow, fast and typical files.
+
+43. Routing over the flow's budget
+----------------------------------
+
+With the platform's own routing tracks and layer adjustment the flow took 560 s of CPU (global routing 112 s, detailed routing 420 s) against its 480 s. Tracks on the cells' grid (0.48 um across, 0.42 um up, Metal1 to Metal5) and an adjustment of 0.3 brought it to 220 to 237 s, with the same slacks within 0.13 ns.
+
+44. Plant folder read wrongly by Icarus
+---------------------------------------
+
+The plant module first matched the keys of plant.txt with a case on a string, which Icarus compiled wrongly ('%cmp/u operand width mismatch'), so a valid file read as repeating a key. Icarus's $readmemh also accepts x and z digits, skips blank lines and only warns on a short file, and string.atoi() returns 0 for a negative number. The keys are now compared one by one, every line of detector.hex is read again with $fgets and must match the word loaded, and signed values are read with $sscanf and must print back the same with no unknown bits. The replay also named its image by a relative path and did not make its own run folder, so the first calibration bench stopped at iverilog. Both folders are now absolute and made by the replay.
+
+45. Drawn bank's bits do not add up
+-----------------------------------
+
+The model first built the bank at every code from its code-0 two-port and each bit's step. On the extracted bank the steps summed to 0.17 % more -Y21 than the direct run at code 181 and about 23 fF (1.9 LSB) more at code 255, while the schematic bank added up. The switch-node straps couple 1 to 5 fF to each other (n3 to n4 5.2 fF, n6 to n7 3.7 fF), so an off bit's node moves with its neighbour's. The characterisation now also runs each pair of bits and carries their interaction, and it checks codes 181 and 255 against the sum to 0.1 %. This adds 28 AC points, about 2 s at tt.
+
+46. Characterisation readings moved by the solver
+-------------------------------------------------
+
+At the default relative tolerance and a 15 ps step the detector output crept 0.3 mV/us with no physical cause, because the follower's gate floats behind 200 kohm, and the hold pedestal read -11.7 against -24 uV at tt. A relative tolerance of 1e-5 removed both, so the deck benches with the default tolerance (hold and detector curve) read floating nodes low. A step left to truncation-error control (near 150 ps) read the detector curve 2 to 5 % off a 100 ps run, and a step held at 200 ps reads it within 0.6 % of 50 ps. The model's offset run at slow_cold fell back to a transient operating point with AZ low, because the preamplifier's storage nodes then have no DC path, so AZ is held high for the operating point and released at 5 ns. The first offset search also disagreed with later slots by up to 30 uV, because its first held value had had no auto-zero and each probe left a tail on the detector's gate. An auto-zero before the first slot and an equal and opposite pulse after each probe bring the gaps to 6 uV or less. The kit's compiled models print .noise totals that are not the sum of their parts, so only leaf sources are summed and the sum is held to the analysis total.
+
+47. Detector's slow tail left out of the model
+----------------------------------------------
+
+Driven through the amplifier, the drain's DC shift with the carrier reaches the detector gate through its 5 pF input and relaxes over about 1 us. At 10 mV of drain amplitude it is about 4 % of the detector's rise and still moving 600 ns after a code change. The model's detector curve is static and does not carry it. The calibration rows are judged on the model, and the rejection rows on the extracted core at the model's codes, so this error can move the codes that the model gives but not the rejection read at them.

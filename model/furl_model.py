@@ -190,8 +190,8 @@ class Canceller:
         output = finite("detector output", blocks.detector_output_v)
         if amplitude.ndim != 1 or amplitude.shape != output.shape or len(amplitude) < 4:
             raise ModelError("the detector curve needs four or more (amplitude, output) pairs")
-        if amplitude[0] != 0 or not np.all(np.diff(amplitude) > 0):
-            raise ModelError("the detector curve must start at zero amplitude and rise")
+        if not 0 <= amplitude[0] <= 1e-4 or not np.all(np.diff(amplitude) > 0):
+            raise ModelError("the detector curve must start within 0.1 mV of zero amplitude and rise")
         for name in ("hold_pedestal_v", "hold_droop_v_per_s", "hold_memory_rise", "hold_memory_fall",
                      "comparator_offset_v", "comparator_noise_v", "detector_noise_v", "hold_noise_v"):
             finite(name, getattr(blocks, name))

@@ -296,6 +296,7 @@ def replay(plant_folder, workdir, root=ROOT):
         raise BenchError(f"no plant folder {folder}")
     if re.search(r"\s", str(folder)):
         raise BenchError(f"the plant folder {folder} holds white space")
+    workdir.mkdir(parents=True, exist_ok=True)
 
     # compiled once a workdir, again when a source is newer than the image
     image = workdir / f"{REPLAY['top']}.vvp"

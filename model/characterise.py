@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import resource
 import sys
 import warnings
 from dataclasses import dataclass
@@ -16,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import furl_front as front  # noqa: E402
 from furl_front import SimulationError  # noqa: E402
+from furl_model import bank_admittance  # noqa: E402
 
 STDCELL  = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CLOCK    = 100e-9
@@ -174,11 +174,6 @@ def check_frequencies(found, carriers):
         raise SimulationError(f"ac ran at {list(found)} Hz, not at the carriers {carriers}")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # ------------------------------------------------------------------------------
 # Cap bank
 # ------------------------------------------------------------------------------
@@ -203,15 +198,9 @@ def read_two_ports(folder, name, code, index, carriers):
     return [two_port((drives[0][i], drives[1][i]), (drives[2][i], drives[3][i])) for i in index]
 
 
-def bank_sum(zero, bits, pairs, code):
-    """Y of a code from code 0, each set bit's step and each set pair's interaction."""
-    total = zero + sum(bits[bit] for bit in range(8) if code >> bit & 1)
-    return total + sum(pairs[low, high] for low, high in BANK_PAIRS if code >> low & 1 and code >> high & 1)
-
-
 def superposition_error(zero, bits, pairs, direct, code):
     """Relative error in -Y21 of code built from code 0, its set bits and their pairs, against direct."""
-    summed = bank_sum(zero, bits, pairs, code)
+    summed = bank_admittance(zero, bits, pairs)[code]
     return abs(summed[1, 0] - direct[1, 0]) / abs(direct[1, 0])
 
 
@@ -953,7 +942,7 @@ def characterise(carriers=front.CARRIERS, report=None, failures=None):
     detector_carrier = max(carriers)
 
     def timed(item, function, *arguments):
-        start = children_cpu()
+        start = front.child_cpu_s()
         try:
             results[item] = function(*arguments)
         except (SimulationError, ValueError, OSError) as error:
@@ -961,7 +950,7 @@ def characterise(carriers=front.CARRIERS, report=None, failures=None):
                 raise
             failures[item] = str(error)
         finally:
-            cpu[item] = children_cpu() - start
+            cpu[item] = front.child_cpu_s() - start
 
     timed("bank", bank, carriers)
     timed("tuning", tuning, carriers)
@@ -1008,7 +997,7 @@ def figures(result, carrier=915e6):
     rows = []
     if result.bank_zero is not None:
         zero = result.bank_zero[carrier]
-        full = bank_sum(zero, result.bank_bits[carrier], result.bank_pairs[carrier], 255)
+        full = bank_admittance(zero, result.bank_bits[carrier], result.bank_pairs[carrier])[255]
         rows += [("bank_c_min_pf", (-zero[1, 0] / (1j * omega)).real * 1e12),
                  ("bank_c_max_pf", (-full[1, 0] / (1j * omega)).real * 1e12),
                  ("bank_lsb_ff", (-result.bank_bits[carrier][0, 1, 0] / (1j * omega)).real * 1e15),

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -220,6 +221,12 @@ def read_rows(text, tag, width):
         except ValueError:
             raise SimulationError(f"garbled row: {line!r}") from None
     return rows
+
+
+def child_cpu_s():
+    """CPU seconds of every child process so far (ngspice, Icarus), user and system."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def guarded(main):

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import resource
 import sys
 
 import furl_front as front
@@ -145,11 +144,6 @@ def step_seconds(text):
     return float(text.removesuffix("p")) * 1e-12
 
 
-def child_cpu_s():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def main(arguments):
     """Rejection change at the trimmed codes of the AC search.
 
@@ -168,9 +162,9 @@ def main(arguments):
     changes = {}
     for carrier, (cap, dac, _) in sorted(best.items()):
         mhz = round(carrier / 1e6)
-        spent = child_cpu_s()
+        spent = front.child_cpu_s()
         loud, levels = window(carrier, -6, cap, dac, f"tran_{mhz}_6dbm", step)
-        spent = child_cpu_s() - spent
+        spent = front.child_cpu_s() - spent
         change = loud - linear[carrier]
         changes[carrier] = rejection_change_db(small[carrier], change)
         print(f"cap_{mhz} = {cap}")

@@ -3,7 +3,7 @@ furl-null datasheet
 
 furl-null cancels the transmit carrier that leaks into the receiver of a single-antenna UHF RFID reader. The off-chip autotransformer carries the antenna on its centre tap, and a balance network across its winding (a binary cap bank and a tuning resistor set by a servoed DAC) nulls the carrier at the RX end. A common-gate amplifier terminates the RX end and drives the mixer. After reset, a search state machine trims the cap and DAC codes by comparing held and live detector outputs, and raises DONE.
 
-The cap bank, the tuning resistor and the RX amplifier are drawn, and every bench that holds them simulates them extracted. The calibration model is not written, and the rows that need it are open (section 5).
+The cap bank, the tuning resistor and the RX amplifier are drawn, and every bench that holds them simulates them extracted. The calibration model and the logic flow are built, but their rows have not been in a CI run, so they stay open (section 6).
 
 1. Pins
 -------
@@ -101,7 +101,7 @@ START (a synchronised rising edge) clears the codes to cap 0 and DAC 128. A coar
 4. Performance
 --------------
 
-The figures below come from `signoff run signoff/furl.toml` at the four corners of section 2, in the CI run of the README, with the specification's limits. The source column says whether the bench simulates the extracted core (the cap bank, the tuning resistor and the RX amplifier from their layouts, the other blocks from their schematics) or the schematic alone. The typical column is tt, and the worst corner is the one nearest its limit. No figure comes from the model yet.
+The figures below come from `signoff run signoff/furl.toml` at the four corners of section 2, in the CI run of the README, with the specification's limits. The source column says whether the bench simulates the extracted core (the cap bank, the tuning resistor and the RX amplifier from their layouts, the other blocks from their schematics) or the schematic alone. The typical column is tt, and the worst corner is the one nearest its limit. No figure in this table comes from the model, because the model's benches have not been in a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -284,4 +284,4 @@ The cap bank, the tuning resistor and the RX amplifier are drawn, and their area
 6. Open items
 -------------
 
-Every item still open is listed in signoff/pending with its reason. The rejection, calibration and agreement rows wait for the model, and the slack and routing rows for the flow script. The linearity row is met at slow_hot with little margin, because the tuning resistor's triode pair still moves its conductance with the carrier (balance change 61.3 dB at 866 MHz) and the row is met only while the trimmed codes give a null no deeper than about that. The wiring resistance of the drawn core, which the capacitance-only extraction leaves out, is held by the project's own check and is inside its budget.
+Every item still open is listed in signoff/pending with its reason. The rejection, calibration, agreement, slack and routing rows have benches, and their design-run figures are in signoff/pending until a CI run judges them. The linearity row is met at slow_hot with little margin, because the tuning resistor's triode pair still moves its conductance with the carrier (balance change 61.3 dB at 866 MHz) and the row is met only while the trimmed codes give a null no deeper than about that. The wiring resistance of the drawn core, which the capacitance-only extraction leaves out, is held by the project's own check and is inside its budget.

@@ -28,7 +28,7 @@ The blocks and their connections are shown below. Each analog block is one hand-
 
 ## 2. Results
 
-Each figure below names the bench that made it and its source: the extracted core where the bench simulates a drawn block (the cap bank, the tuning resistor and the RX amplifier from Magic's extraction, the other blocks from their schematics), the schematic where it simulates none, and RTL for the logic. All come from `signoff run signoff/furl.toml` over the four corners in the CI run of section 7, and the limits are the specification's. No figure comes from the calibration model yet. The full table, with the least and greatest value of every row, is written to `build/signoff/furl/spec/table.md` by that run, and `doc/datasheet.rst` gives the same table with the operating conditions.
+Each figure below names the bench that made it and its source: the extracted core where the bench simulates a drawn block (the cap bank, the tuning resistor and the RX amplifier from Magic's extraction, the other blocks from their schematics), the schematic where it simulates none, and RTL for the logic. All come from `signoff run signoff/furl.toml` over the four corners in the CI run of section 7, and the limits are the specification's. The calibration model, its rejection and agreement benches and the logic flow are built, but they have not been in a CI run, so their figures are given in `signoff/pending` with the design runs that made them (signoff sim, the model for the calibration rows, the extracted core at the model's codes for the rejection rows). The full table, with the least and greatest value of every row, is written to `build/signoff/furl/spec/table.md` by that run, and `doc/datasheet.rst` gives the same table with the operating conditions.
 
 | row | bench | source | tt | worst corner | limit | status |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Each figure below names the bench that made it and its source: the extracted cor
 | logic_reset (outputs) | reset | RTL | 0 | 0 (tt) | ≤ 0 | met |
 | gain_stretch (dB) | gain | extracted core | 6.453 | 5.944 (slow_hot) | ≥ 7 | missed (stretch) |
 
-The search takes four steps at every corner, now that the hold tracks the detector in reset, idle and every sample-only slot and the latch's return-to-zero output gives the whole transient a converged operating point at every corner (doc/failures.rst, entries 37 to 39). The linearity row is met at -1.27 dB, but with little margin. Its balance change B is 61.3 dB at 866 MHz, about what it was when the row read -13.68 dB, and the row is met because the trimmed codes of the present bank give a null N of 58.6 dB there. A null deeper than about B + 7.7 dB at the trimmed codes would fail the row again, so the design target is B of N + 8 dB or more (doc/failures.rst, entries 36 and 41). gain_stretch is a stretch row and is not reached on the extracted core, although the gain bench reached 7.2 to 7.6 dB on the schematic core (entry 26). The rows of the calibration model and the logic flow have no bench yet. All of these are listed in `signoff/pending`.
+The search takes four steps at every corner, now that the hold tracks the detector in reset, idle and every sample-only slot and the latch's return-to-zero output gives the whole transient a converged operating point at every corner (doc/failures.rst, entries 37 to 39). The linearity row is met at -1.27 dB, but with little margin. Its balance change B is 61.3 dB at 866 MHz, about what it was when the row read -13.68 dB, and the row is met because the trimmed codes of the present bank give a null N of 58.6 dB there. A null deeper than about B + 7.7 dB at the trimmed codes would fail the row again, so the design target is B of N + 8 dB or more (doc/failures.rst, entries 36 and 41). gain_stretch is a stretch row and is not reached on the extracted core, although the gain bench reached 7.2 to 7.6 dB on the schematic core (entry 26). The rows of the calibration model and the logic flow have benches now, but no CI run has judged them. All of these are listed in `signoff/pending`.
 
 ## 3. Drawn core
 

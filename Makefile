@@ -109,10 +109,10 @@ settling: $(GDS)
 detector-curve: $(GDS)
 	signoff sim $(CONFIG) detector_curve --corner tt --out build/detector_curve -j 1
 
-# the rejection rows' short settle against the full one at the four corners, and 2.5 ps against 5 ps
+# the rejection rows with no settle against the full one at the four corners, and 2.5 ps against 5 ps
 rejection-checks: $(GDS)
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) rejection_settled --corner $$corner --out build/rejection_settled_$$corner -j 1 || exit 1; \
+	  signoff sim $(CONFIG) rejection_unsettled --corner $$corner --out build/rejection_unsettled_$$corner -j 1 || exit 1; \
 	done
 	signoff sim $(CONFIG) rejection_fine --corner tt --out build/rejection_fine -j 1
 

@@ -58,8 +58,8 @@ HOLD_OPTIONS        = "reltol=1e-5"
 # comparator offset
 OFFSET_IDLE       = 600e-9
 OFFSET_SLOT       = 7          # cycles
-OFFSET_COUNT      = 11
-OFFSET_RANGE      = 1.3e-3     # probe, about 1 mV at the input
+OFFSET_COUNT      = 13
+OFFSET_RANGE      = 5.2e-3     # probe, about 4 mV at the input, so that a hold pedestal of a few mV is read
 OFFSET_PROBE      = 105e-9
 OFFSET_RETURN     = 85e-9
 OFFSET_RESOLUTION = 10e-6

@@ -25,14 +25,14 @@ def rejection_db(residual):
 def main(arguments):
     """Calibrate with the model, then read the whole canceller's -6 dBm rejection at those codes.
 
-    The window runs from the carrier-free operating point with the codes applied. With
-    --settled each carrier is also run after five tie time constants of the carrier, and
-    with a step other than 5 ps it is also run at 5 ps; the two figures are printed with
-    their difference.
+    The codes are applied with the carrier on for five time constants of the slowest off
+    bit's tie before the window. With a step other than 5 ps each carrier is also run at
+    5 ps, and with --unsettled also from the carrier-free operating point; each figure is
+    printed with its difference.
     """
     parser = argparse.ArgumentParser()
     parser.add_argument("--step", default="5p", help="window step, in picoseconds (5p, 2.5p)")
-    parser.add_argument("--settled", action="store_true", help="also run the fully settled window")
+    parser.add_argument("--unsettled", action="store_true", help="also run the window with no settle")
     options = parser.parse_args(arguments)
     step = linearity.step_seconds(options.step)
 
@@ -47,24 +47,20 @@ def main(arguments):
         mhz = round(carrier / 1e6)
         cap, dac = result["cap"], result["dac"]
         spent = calibration.cpu_s()
-        residual, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"window_{mhz}", step, settle=False)
+        residual, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"window_{mhz}", step)
         figures[mhz] = rejection_db(residual)
         print(f"cap_{mhz} = {cap}")
         print(f"dac_{mhz} = {dac}")
         print(f"model_{mhz}_db = {result['rejection_db']:.3f}")
         print(f"window_cpu_{mhz}_s = {calibration.cpu_s() - spent:.1f}")
         if step != linearity.WINDOW_STEP:
-            usual, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"usual_{mhz}", linearity.WINDOW_STEP,
-                                        settle=False)
+            usual, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"usual_{mhz}", linearity.WINDOW_STEP)
             print(f"usual_step_{mhz}_db = {rejection_db(usual):.3f}")
             print(f"step_change_{mhz}_db = {abs(rejection_db(usual) - figures[mhz]):.3f}")
-        if options.settled:
-            spent = calibration.cpu_s()
-            settled, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"settled_{mhz}", step, settle=True)
-            change = rejection_db(settled) - figures[mhz]
-            print(f"settled_{mhz}_db = {rejection_db(settled):.3f}")
-            print(f"settle_change_{mhz}_db = {abs(change):.3f}")
-            print(f"settled_cpu_{mhz}_s = {calibration.cpu_s() - spent:.1f}")
+        if options.unsettled:
+            unsettled, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"unsettled_{mhz}", step, settle=False)
+            print(f"unsettled_{mhz}_db = {rejection_db(unsettled):.3f}")
+            print(f"settle_change_{mhz}_db = {abs(rejection_db(unsettled) - figures[mhz]):.3f}")
     for mhz, figure in figures.items():
         print(f"rejection_{mhz}_db = {figure:.3f}")
 

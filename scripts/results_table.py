@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import csv
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -57,8 +58,14 @@ def worst(row, values):
     return min(values, key=lambda entry: sign * (entry[1] - bound))
 
 
+def typical(values):
+    """The figure at tt, or the median of the tt samples for a row with mismatch samples."""
+    figures = [value for where, value, _ in values if where == "tt" or where.startswith("tt,")]
+    return f"{statistics.median(figures):.4g}" if figures else ""
+
+
 def table(values_csv):
-    """(row, bench, source, least, greatest, worst, limit, status) for every row that has a bench.
+    """(row, bench, source, least, typical, greatest, worst, limit, status) for every row that has a bench.
 
     A row whose bench ran but left no line in the run's values, as when one corner gave no
     figure, is listed as missed with no figure rather than left out.
@@ -74,20 +81,20 @@ def table(values_csv):
         limit = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
         name = f"{row['name']} ({row['unit']})"
         if not values:
-            yield name, bench, source_of[bench], "", "", "no figure", limit, "missed"
+            yield name, bench, source_of[bench], "", "", "", "no figure", limit, "missed"
             continue
         where, value, unit = worst(row, values)
         figures = [entry[1] for entry in values]
         met = (value >= row["min"]) if "min" in row else (value <= row["max"])
         status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        yield (f"{row['name']} ({unit})", bench, source_of[bench], f"{min(figures):.4g}", f"{max(figures):.4g}",
-               f"{value:.4g} ({where})", limit, status)
+        yield (f"{row['name']} ({unit})", bench, source_of[bench], f"{min(figures):.4g}", typical(values),
+               f"{max(figures):.4g}", f"{value:.4g} ({where})", limit, status)
 
 
 def main(values_csv, form):
     if form == "md":
         for cells in table(values_csv):
-            print("| " + " | ".join(cells[:3] + cells[5:]) + " |")
+            print("| " + " | ".join(cells[:3] + cells[4:5] + cells[6:]) + " |")
         return
     for cells in table(values_csv):
         print(f"   * - {cells[0]}")

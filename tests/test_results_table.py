@@ -36,9 +36,9 @@ def test_row_with_a_bench_and_no_values_is_listed_as_missed(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ngain,tt,6.1,dB,schematic\n")
     table = {cells[0]: cells for cells in results_table.table(path)}
-    assert table["search_fall (mV)"][5:] == ("no figure", "≥ 1", "missed")
-    assert table["gain (dB)"][7] == "met"
-    assert table["rejection_866 (dB)"][5:] == ("no figure", "≥ 40", "missed")
+    assert table["search_fall (mV)"][6:] == ("no figure", "≥ 1", "missed")
+    assert table["gain (dB)"][8] == "met"
+    assert table["rejection_866 (dB)"][6:] == ("no figure", "≥ 40", "missed")
 
 
 def test_samples_give_least_and_greatest(tmp_path):
@@ -48,4 +48,12 @@ def test_samples_give_least_and_greatest(tmp_path):
                     'cal_rejection,"slow_hot, sample 2",41.2,dB,schematic\n'
                     'cal_rejection,"slow_hot, sample 1",52.0,dB,schematic\n')
     table = {cells[0]: cells for cells in results_table.table(path)}
-    assert table["cal_rejection (dB)"][2:] == ("model", "41.2", "52", "41.2 (slow_hot, sample 2)", "≥ 40", "met")
+    assert table["cal_rejection (dB)"][2:] == ("model", "41.2", "47.5", "52", "41.2 (slow_hot, sample 2)", "≥ 40",
+                                               "met")
+
+
+def test_typical_is_the_median_of_the_tt_samples():
+    values = [("tt, sample 1", 50.0, "dB"), ("tt, sample 2", 47.0, "dB"), ("slow_hot, sample 1", 41.0, "dB")]
+    assert results_table.typical(values) == "48.5"
+    assert results_table.typical([("tt", 6.1, "dB"), ("slow_hot", 5.2, "dB")]) == "6.1"
+    assert results_table.typical([("slow_hot", 5.2, "dB")]) == ""

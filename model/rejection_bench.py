@@ -27,8 +27,8 @@ def main(arguments):
 
     The codes are applied with the carrier on for five time constants of the slowest off
     bit's tie before the window. With a step other than 5 ps each carrier is also run at
-    5 ps, and with --unsettled also from the carrier-free operating point; each figure is
-    printed with its difference.
+    5 ps from the same settled levels, and with --unsettled also from the carrier-free
+    operating point; each figure is printed with its difference.
     """
     parser = argparse.ArgumentParser()
     parser.add_argument("--step", default="5p", help="window step, in picoseconds (5p, 2.5p)")
@@ -47,14 +47,15 @@ def main(arguments):
         mhz = round(carrier / 1e6)
         cap, dac = result["cap"], result["dac"]
         spent = calibration.cpu_s()
-        residual, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"window_{mhz}", step)
+        residual, levels = linearity.window(carrier, LEVEL_DBM, cap, dac, f"window_{mhz}", step)
         figures[mhz] = rejection_db(residual)
         print(f"cap_{mhz} = {cap}")
         print(f"dac_{mhz} = {dac}")
         print(f"model_{mhz}_db = {result['rejection_db']:.3f}")
         print(f"window_cpu_{mhz}_s = {calibration.cpu_s() - spent:.1f}")
         if step != linearity.WINDOW_STEP:
-            usual, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"usual_{mhz}", linearity.WINDOW_STEP)
+            usual, _ = linearity.window(carrier, LEVEL_DBM, cap, dac, f"usual_{mhz}", linearity.WINDOW_STEP,
+                                        levels=levels)
             print(f"usual_step_{mhz}_db = {rejection_db(usual):.3f}")
             print(f"step_change_{mhz}_db = {abs(rejection_db(usual) - figures[mhz]):.3f}")
         if options.unsettled:

@@ -120,18 +120,23 @@ def plot_tuning(run):
     save(fig, "plot_tuning.png")
 
 
-def plot_detector(run):
+def calibration_folder(run, corner, sample):
+    """Run folder of one mismatch sample of the calibration bench."""
+    return Path(run) / "spec" / "calibration" / f"{corner}_sample_{sample}"
+
+
+def plot_detector(run, sample):
     fig, axes = figure("drain amplitude (mV peak)", "detector rise (mV)")
     for corner in CORNERS:
-        amplitude, output = columns(Path(run) / "spec" / "calibration" / corner / "detector_curve.csv",
+        amplitude, output = columns(calibration_folder(run, corner, sample) / "detector_curve.csv",
                                     ("amplitude_v", "output_v"))
         axes.plot(amplitude * 1e3, (output - output[0]) * 1e3, marker="o", markersize=3, label=corner)
     axes.legend(fontsize=8)
     save(fig, "plot_detector.png")
 
 
-def plot_calibration(run, corner, carrier):
-    cycle, cap, dac, rejection = columns(Path(run) / "spec" / "calibration" / corner / f"calibration_{carrier}.csv",
+def plot_calibration(run, corner, sample, carrier):
+    cycle, cap, dac, rejection = columns(calibration_folder(run, corner, sample) / f"calibration_{carrier}.csv",
                                          ("cycle", "cap", "dac", "rejection_db"))
     fig, (codes, model) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5), dpi=DPI, sharex=True)
     codes.step(cycle, cap, where="post", label="CAP")
@@ -153,13 +158,14 @@ def main(arguments):
     parser.add_argument("--null", nargs="+", required=True, metavar="CORNER=FOLDER",
                         help="folders of the null_sweep design run, one a corner")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--sample", type=int, default=1, help="mismatch sample of the calibration bench")
     parser.add_argument("--carrier", type=int, default=915)
     options = parser.parse_args(arguments)
     null_runs = dict(item.split("=", 1) for item in options.null)
     plot_null(null_runs)
     plot_tuning(options.run)
-    plot_detector(options.run)
-    plot_calibration(options.run, options.corner, options.carrier)
+    plot_detector(options.run, options.sample)
+    plot_calibration(options.run, options.corner, options.sample, options.carrier)
 
 
 if __name__ == "__main__":

@@ -114,15 +114,17 @@ def settled_levels(carrier, vemf, cap, dac, tag):
     return {node: tuple(levels[index]) for index, node in enumerate(SLOW_NODES)}
 
 
-def window(carrier, level_dbm, cap, dac, tag, step, settle=True):
+def window(carrier, level_dbm, cap, dac, tag, step, settle=True, levels=None):
     """Residual in a trapezoidal window at a fixed step that starts from the slow nodes' settled DC.
 
     The window run holds the slow nodes at their settled levels for its operating point
     and releases them at t = 0, so the fast nodes settle in WINDOW_SETTLE_NS. Without
-    settle the window starts from the carrier-free operating point.
+    settle the window starts from the carrier-free operating point. Levels from an
+    earlier settle of the same carrier and codes may be passed in.
     """
     vemf = emf(level_dbm)
-    levels = settled_levels(carrier, vemf, cap, dac, tag) if settle else {}
+    if levels is None:
+        levels = settled_levels(carrier, vemf, cap, dac, tag) if settle else {}
     stop_ns = WINDOW_SETTLE_NS + WINDOW_CYCLES / carrier * 1e9
     initial = [".ic " + " ".join(f"v({node})={settled:.9g}" for node, (_, settled) in levels.items())] if levels else []
     control = ["option method=trap", f"tran {step:g} {stop_ns:.4f}n 0 {step:g}", "set wr_singlescale",

@@ -22,6 +22,10 @@ SOURCES = {
 }
 
 
+# sources of benches that run at no analog corner, whose figures signoff files under tt
+CORNERLESS = ("RTL", SOURCES["flow"])
+
+
 def sources():
     """{bench: source} from the main configuration: the drawn blocks that a bench simulates."""
     config = tomllib.loads(CONFIG.read_text())
@@ -60,7 +64,7 @@ def worst(row, values):
 
 def typical(values):
     """The figure at tt, or the median of the tt samples for a row with mismatch samples."""
-    figures = [value for where, value, _ in values if where == "tt" or where.startswith("tt,")]
+    figures = [value for where, value, _ in values if where.split()[0].rstrip(",") == "tt"]
     return f"{statistics.median(figures):.4g}" if figures else ""
 
 
@@ -87,8 +91,9 @@ def table(values_csv):
         figures = [entry[1] for entry in values]
         met = (value >= row["min"]) if "min" in row else (value <= row["max"])
         status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
+        place = "" if source_of[bench] in CORNERLESS else f" ({where})"
         yield (f"{row['name']} ({unit})", bench, source_of[bench], f"{min(figures):.4g}", typical(values),
-               f"{max(figures):.4g}", f"{value:.4g} ({where})", limit, status)
+               f"{max(figures):.4g}", f"{value:.4g}{place}", limit, status)
 
 
 def main(values_csv, form):

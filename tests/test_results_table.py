@@ -44,16 +44,16 @@ def test_row_with_a_bench_and_no_values_is_listed_as_missed(tmp_path):
 def test_samples_give_least_and_greatest(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n"
-                    'cal_rejection,"tt, sample 1",47.5,dB,schematic\n'
-                    'cal_rejection,"slow_hot, sample 2",41.2,dB,schematic\n'
-                    'cal_rejection,"slow_hot, sample 1",52.0,dB,schematic\n')
+                    'cal_rejection,tt sample 1,47.5,dB,schematic\n'
+                    'cal_rejection,slow_hot sample 2,41.2,dB,schematic\n'
+                    'cal_rejection,slow_hot sample 1,52.0,dB,schematic\n')
     table = {cells[0]: cells for cells in results_table.table(path)}
-    assert table["cal_rejection (dB)"][2:] == ("model", "41.2", "47.5", "52", "41.2 (slow_hot, sample 2)", "≥ 40",
+    assert table["cal_rejection (dB)"][2:] == ("model", "41.2", "47.5", "52", "41.2 (slow_hot sample 2)", "≥ 40",
                                                "met")
 
 
 def test_typical_is_the_median_of_the_tt_samples():
-    values = [("tt, sample 1", 50.0, "dB"), ("tt, sample 2", 47.0, "dB"), ("slow_hot, sample 1", 41.0, "dB")]
+    values = [("tt sample 1", 50.0, "dB"), ("tt sample 2", 47.0, "dB"), ("slow_hot sample 1", 41.0, "dB")]
     assert results_table.typical(values) == "48.5"
     assert results_table.typical([("tt", 6.1, "dB"), ("slow_hot", 5.2, "dB")]) == "6.1"
     assert results_table.typical([("slow_hot", 5.2, "dB")]) == ""

@@ -141,9 +141,335 @@ The logic takes about three times its share of the budget, but the total stays u
 4. Electrical characteristics
 -----------------------------
 
-Every row of the specification is listed below with its limit. The figures come from `signoff run signoff/furl.toml` in the CI run of commit @COMMIT@ from a fresh clone (README, section 7). Least and greatest are taken over the corners of section 3 that the row is held at, and for the calibration rows over the 8 mismatch samples at each corner as well. Typical is the figure at tt, or the median of the 8 tt samples for the calibration rows. Worst is the figure nearest the limit, with its corner and sample. The source says what the bench simulates: the extracted core (the cap bank, the tuning resistor and the RX amplifier from their extraction, the other blocks from their schematics), the schematic alone, the model, the RTL under Icarus, or the routed logic of the OpenROAD flow. The rejection rows are the extracted core at the codes that the model calibrates to at that corner, and the agreement row compares the model with the extracted core in AC. The table is written by scripts/results_table.py from the run's values.
+Every row of the specification is listed below with its limit. The figures come from ``signoff run signoff/furl.toml`` in the CI run of commit 2df5c7e from a fresh clone (README, section 7). Least and greatest are taken over the corners of section 3 that the row is held at, and for the calibration rows over the 8 mismatch samples at each corner as well. Typical is the figure at tt, or the median of the 8 tt samples for the calibration rows. Worst is the figure nearest the limit, with its corner and sample. The source says what the bench simulates: the extracted core (the cap bank, the tuning resistor and the RX amplifier from their extraction, the other blocks from their schematics), the schematic alone, the model, the RTL under Icarus, or the routed logic of the OpenROAD flow. The rejection rows are the extracted core at the codes that the model calibrates to at that corner, and the agreement row compares the model with the extracted core in AC. The table is written by scripts/results_table.py from the run's values.
 
-@CHARACTERISTICS@
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bench
+     - source
+     - least
+     - typical
+     - greatest
+     - worst
+     - limit
+     - status
+   * - rejection_866 (dB)
+     - rejection
+     - extracted core at the model's codes
+     - 52.98
+     - 52.98
+     - 58.57
+     - 52.98 (tt)
+     - ≥ 40
+     - met
+   * - rejection_915 (dB)
+     - rejection
+     - extracted core at the model's codes
+     - 51.73
+     - 51.73
+     - 60.98
+     - 51.73 (tt)
+     - ≥ 40
+     - met
+   * - null_low (MHz)
+     - null
+     - extracted core
+     - 717.1
+     - 748.3
+     - 784.1
+     - 784.1 (fast_cold)
+     - ≤ 825
+     - met
+   * - null_high (MHz)
+     - null
+     - extracted core
+     - 1161
+     - 1204
+     - 1252
+     - 1161 (slow_cold)
+     - ≥ 985
+     - met
+   * - gain (dB)
+     - gain
+     - extracted core
+     - 5.944
+     - 6.453
+     - 6.453
+     - 5.944 (slow_hot)
+     - ≥ 4
+     - met
+   * - tx_loss (dB)
+     - txloss
+     - extracted core
+     - 3.16
+     - 3.193
+     - 3.209
+     - 3.209 (slow_hot)
+     - ≤ 4.5
+     - met
+   * - linearity (dB)
+     - linearity
+     - extracted core
+     - -1.271
+     - 
+     - -1.271
+     - -1.271 (slow_hot)
+     - ≥ -3
+     - met
+   * - cal_rejection (dB)
+     - calibration
+     - model
+     - 46.83
+     - 53.88
+     - 58.81
+     - 46.83 (slow_hot sample 7)
+     - ≥ 40
+     - met
+   * - cal_cycles (cycles)
+     - calibration
+     - model
+     - 227
+     - 644.5
+     - 967
+     - 967 (slow_cold sample 5)
+     - ≤ 2048
+     - met
+   * - supply_current (mA)
+     - search
+     - extracted core
+     - 1.23
+     - 1.23
+     - 1.23
+     - 1.23 (tt)
+     - ≤ 2
+     - met
+   * - agreement (dB)
+     - agreement
+     - model against extracted core
+     - 0.018
+     - 0.019
+     - 0.026
+     - 0.026 (slow_cold)
+     - ≤ 3
+     - met
+   * - search_fall (mV)
+     - search
+     - extracted core
+     - 49.45
+     - 62.39
+     - 78.39
+     - 49.45 (fast_cold)
+     - ≥ 1
+     - met
+   * - search_steps (steps)
+     - search
+     - extracted core
+     - 4
+     - 4
+     - 4
+     - 4 (tt)
+     - ≥ 4
+     - met
+   * - cancel_tt (dB)
+     - tune
+     - extracted core
+     - 58.41
+     - 58.41
+     - 58.41
+     - 58.41 (tt)
+     - ≥ 40
+     - met
+   * - cancel (dB)
+     - tune
+     - extracted core
+     - 57.38
+     - 58.41
+     - 67.15
+     - 57.38 (slow_cold)
+     - ≥ 40
+     - met
+   * - capbank_min (pF)
+     - capbank
+     - extracted core
+     - 1.756
+     - 1.756
+     - 1.756
+     - 1.756 (tt)
+     - ≤ 1.8
+     - met
+   * - capbank_max (pF)
+     - capbank
+     - extracted core
+     - 5.021
+     - 5.021
+     - 5.021
+     - 5.021 (tt)
+     - ≥ 4.8
+     - met
+   * - tuning_low (ohm)
+     - tuning
+     - extracted core
+     - 187.7
+     - 209.3
+     - 234.3
+     - 234.3 (slow_hot)
+     - ≤ 258.75
+     - met
+   * - tuning_high (ohm)
+     - tuning
+     - extracted core
+     - 500.9
+     - 556.1
+     - 614.9
+     - 500.9 (fast_cold)
+     - ≥ 431.25
+     - met
+   * - tuning_step (%)
+     - tuning
+     - extracted core
+     - 0.5527
+     - 0.6179
+     - 0.7149
+     - 0.7149 (slow_cold)
+     - ≤ 1
+     - met
+   * - rx_match (dB)
+     - match
+     - extracted core
+     - 11.51
+     - 12.29
+     - 12.74
+     - 11.51 (fast_cold)
+     - ≥ 10
+     - met
+   * - hold_cap (pF)
+     - hold
+     - schematic
+     - 2.869
+     - 3.19
+     - 3.504
+     - 2.869 (fast_cold)
+     - ≥ 2.5
+     - met
+   * - comparator_noise (uV rms)
+     - comparator
+     - schematic
+     - 51.11
+     - 60.55
+     - 69.96
+     - 69.96 (slow_hot)
+     - ≤ 100
+     - met
+   * - comparator_offset (uV)
+     - offset
+     - schematic
+     - 41.03
+     - 41.03
+     - 41.03
+     - 41.03 (tt, sigma of 16 samples)
+     - ≤ 150
+     - met
+   * - servo_stability (deg)
+     - servo
+     - extracted core
+     - 75.85
+     - 77.13
+     - 79.55
+     - 75.85 (fast_cold)
+     - ≥ 45
+     - met
+   * - logic_bench (failures)
+     - logic
+     - RTL
+     - 0
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - met
+   * - logic_reset (outputs)
+     - reset
+     - RTL
+     - 0
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - met
+   * - setup_slow (ns)
+     - flow
+     - flow (routed logic)
+     - 45.06
+     - 45.06
+     - 45.06
+     - 45.06
+     - ≥ 0
+     - met
+   * - hold_slow (ns)
+     - flow
+     - flow (routed logic)
+     - 0.3378
+     - 0.3378
+     - 0.3378
+     - 0.3378
+     - ≥ 0
+     - met
+   * - setup_fast (ns)
+     - flow
+     - flow (routed logic)
+     - 47.92
+     - 47.92
+     - 47.92
+     - 47.92
+     - ≥ 0
+     - met
+   * - hold_fast (ns)
+     - flow
+     - flow (routed logic)
+     - 0.1089
+     - 0.1089
+     - 0.1089
+     - 0.1089
+     - ≥ 0
+     - met
+   * - route (violations)
+     - flow
+     - flow (routed logic)
+     - 0
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - met
+   * - rejection_866_stretch (dB)
+     - rejection
+     - extracted core at the model's codes
+     - 52.98
+     - 52.98
+     - 52.98
+     - 52.98 (tt)
+     - ≥ 46
+     - met (stretch)
+   * - rejection_915_stretch (dB)
+     - rejection
+     - extracted core at the model's codes
+     - 51.73
+     - 51.73
+     - 51.73
+     - 51.73 (tt)
+     - ≥ 46
+     - met (stretch)
+   * - gain_stretch (dB)
+     - gain
+     - extracted core
+     - 5.944
+     - 6.453
+     - 6.453
+     - 5.944 (slow_hot)
+     - ≥ 7
+     - missed (stretch)
 
 The linearity row is held at slow_hot only, the supply current, bank range and cancel_tt rows at tt only, and the flow rows at the flow's own slow and fast corners, so they have one figure and no typical where tt is not among them. gain_stretch is a stretch row and is missed on the extracted core (5.94 to 6.45 dB against 7 dB), although the gain bench reached 7.2 to 7.6 dB on the schematic core (doc/failures.rst, entry 26). The two rejection stretch rows are met at tt.
 
@@ -154,7 +480,61 @@ The supply must be up for 2 us before START, with the carrier on at -6 dBm and C
 
 The search runs in five phases. A coarse cap search steps by 16 until the detector output rises, and a fine cap search then compares the probe pair c-4 and c+4 in both orders. The DAC is searched the same way from 128 with a probe pair of 32, coarse steps of 16 and fine steps of 1, and a last fine cap search follows. The centre moves only when both orders agree, so comparator offset and hold pedestal make a symmetric dead band rather than a bias. Each decision takes 6 cycles after a code change: 3 with the preamplifier in auto-zero, 1 in which it amplifies and 1 to strobe the latch. A sample takes 2 more. SAMPLE is high in reset and idle, so the hold tracks the detector, and a slot that only samples (the first after START and the first of each phase) keeps it high from its first settling cycle. The one-cycle sample after a strobe keeps 10.1 % or less of the step that it replaces at every corner and crossing (hold bench, schematic, doc/crossings.rst).
 
-@CALIBRATION_FIGURES@
+The logic bench (RTL under Icarus, behavioural plants and the model's plant with the tt case of tests/cases/plant_model.json) takes 1270 cycles from START to DONE in its worst case, against the 2048 that the specification allows. The model's replay at every corner and mismatch sample, and the rejection that the extracted core gives at the codes of the nominal replay, are listed below (CI run of section 4). The model column is the model's own rejection at those codes, and the agreement column is the largest model-to-transistor error over the 12 AC points of that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cal_rejection, 8 samples (dB)
+     - cal_cycles, 8 samples
+     - codes at 866 MHz (cap/DAC)
+     - model at 866 MHz (dB)
+     - extracted at 866 MHz (dB)
+     - codes at 915 MHz (cap/DAC)
+     - model at 915 MHz (dB)
+     - extracted at 915 MHz (dB)
+     - agreement (dB)
+   * - tt
+     - 49.9 to 58.0
+     - 492 to 844
+     - 150/128
+     - 51.89
+     - 52.98
+     - 117/141
+     - 54.90
+     - 51.73
+     - 0.019
+   * - slow_hot
+     - 46.8 to 58.8
+     - 227 to 694
+     - 125/144
+     - 57.31
+     - 58.57
+     - 95/160
+     - 53.80
+     - 52.93
+     - 0.023
+   * - slow_cold
+     - 55.4 to 57.7
+     - 568 to 967
+     - 125/143
+     - 56.22
+     - 56.85
+     - 95/155
+     - 64.66
+     - 60.98
+     - 0.026
+   * - fast_cold
+     - 52.0 to 55.6
+     - 461 to 797
+     - 179/102
+     - 55.38
+     - 58.29
+     - 143/114
+     - 58.47
+     - 58.41
+     - 0.018
 
 6. Layout
 ---------
@@ -194,7 +574,7 @@ The drawn blocks are shown below, made from the GDS by scripts/layout_plot.py.
 7. Plots
 --------
 
-The plots below are made by scripts/datasheet_plots.py (make plots) from the CI run of section 4 and from the design bench null_sweep, run once at three corners with signoff sim on the same commit.
+The plots below are made by scripts/datasheet_plots.py (make plots) from the CI run of section 4 and from the design bench null_sweep, run once at three corners with signoff sim on commit 49038bd, whose netlists and layout are those of the CI run.
 
 The null centre against the cap code, DAC at 128, extracted core (null_sweep at tt, slow_hot and fast_cold). The shaded band is 825 to 985 MHz, which the bank must cover, and the dashed lines are the two carriers.
 
@@ -208,11 +588,11 @@ The detector's rise against the amplifier drain's carrier amplitude, schematic d
 
 .. image:: plot_detector.png
 
-The codes and the model's rejection at 915 MHz against cycles from START in one replayed calibration (bench calibration, tt, sample 1). The dashed line is the 40 dB of the cal_rejection row.
+The codes and the model's rejection at 915 MHz against cycles from START in one replayed calibration (bench calibration, tt, sample 1). The trace holds every code that the search visits, the probe pairs included, so the rejection swings between the two codes of each pair. The dashed line is the 40 dB of the cal_rejection row.
 
 .. image:: plot_calibration.png
 
 8. Open items
 -------------
 
-Every item still open is listed in signoff/pending with its reason. @OPEN@
+Every item still open is listed in signoff/pending with its reason. The linearity row is met at -1.27 dB with little margin, because the tuning resistor's triode pair still moves its conductance with the carrier (balance change 61.3 dB at 866 MHz), and the row holds only while the trimmed codes give a null no deeper than about that. The whole of CI takes 184 core-minutes against the 160 that the architecture allows, most of the excess in the settled rejection bench (README, section 7). The wiring resistance of the drawn core, which the capacitance-only extraction leaves out, is held by the project's own check and is inside its budget.

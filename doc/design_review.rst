@@ -35,7 +35,7 @@ The findings of the review and the second reading are listed below.
      - serious
      - Every fine probe pair is compared in both orders and the centre moves only when both agree. DAC probe k = 32.
      - cal_rejection and cal_cycles rows; logic bench cases with offsets of either sign
-     - logic bench: run in CI; model rows: not built yet
+     - logic bench and model rows: run in CI, 8 samples at four corners, 46.8 dB and 967 cycles at worst
    * - D4
      - Input offset storage on 1 pF gives 91 to 102 uV of sampled noise alone.
      - serious
@@ -47,19 +47,19 @@ The findings of the review and the second reading are listed below.
      - serious
      - Bank measured and modelled as a two-port. Gates fed through 5 kohm of rppd so they ride on the signal. R node held near 0.5 pF of junction.
      - null_low, null_high, capbank rows; agreement row
-     - null and capbank: schematic in CI; agreement: not built yet
+     - null and capbank: extracted core in CI; agreement: run in CI at four corners, 0.026 dB at most over 12 points a corner
    * - D6
      - Floating cap-to-switch nodes are pumped by the carrier and by charge injection.
      - minor
      - Each node tied to R through 100 kohm of rppd.
      - rejection transient at -6 dBm from reset, codes stepped as the logic does
-     - not built yet (needs the model)
+     - rejection rows in CI, the codes applied with the carrier on and settled for five tie time constants (C10)
    * - D7
      - Trapezoidal integration at 25 ps reads the tank one cap step off, a false ceiling near 49 dB.
      - serious
      - Benches whose figure depends on null depth run trapezoidal at 5 ps or less from the operating point with codes applied.
      - rejection bench at 5 and 2.5 ps, within 0.5 dB
-     - linearity bench runs at 5 ps; the recorded pair is not run yet
+     - rejection bench at tt (design bench rejection_fine, signoff sim, extracted core): 2.5 ps within 0.281 dB of 5 ps at 866 MHz and 0.179 dB at 915 MHz
    * - D8
      - A follower with its bulk on the substrate rectifies 1.35 times weaker than the budget assumed.
      - minor
@@ -107,7 +107,7 @@ The findings of the review and the second reading are listed below.
      - serious
      - The cap bank, the tuning resistor and the RX amplifier are drawn, each with its own configuration of kind analog, and the main configuration simulates all three extracted.
      - gain and cancel rows in the main configuration; rejection rows when the model is built
-     - gain and cancel: extracted in CI; rejection: not built yet
+     - gain, cancel and rejection: extracted core in CI
    * - R3
      - START held high past DONE clears the codes again if START is a level.
      - serious
@@ -189,7 +189,7 @@ The shunt lowered the fall at tt from 60.3 to 52.9 mV. Two runs to 1.3 us with a
 5. Review of the first circuit
 ------------------------------
 
-The findings of the review of the first circuit are listed below. C6, C8, C9 and C12 belong to the calibration model and the logic bench around it, which are not built yet, so their runs have not been made.
+The findings of the review of the first circuit are listed below. C6, C8, C9, C10 and C12 were closed with the calibration model and the rejection, agreement and logic benches around it.
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +234,9 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
    * - C6
      - The decision noise is the comparator's plus the detector's and the hold's.
      - minor
-     - The model adds the detector and hold terms.
+     - The model's decision noise is the root sum of squares of the comparator's input noise, the detector's counted once on the held and once on the live side, and the hold's, split by block from one .noise run of the same corner and sample (82 uV at tt).
      - calibration rows
-     - not built yet
+     - run in CI, 8 samples at four corners
    * - C7
      - The replica was to be interdigitated with a pair in a block that is not drawn.
      - minor
@@ -246,21 +246,21 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
    * - C8
      - The model-moving fault cannot be caught by agreement or cal_cycles.
      - serious
-     - Aim it at the rejection rows.
-     - the fault's entry
-     - not built yet
+     - The hold's dummy switch driven by SAMPLE instead of SAMPLE_B, a pedestal near -1.2 mV that the model reads, so it calibrates to worse codes. A detector fault was tried first and stopped the characterisation instead, and aimed at cal_rejection this fault left one sample without a figure (doc/failures.rst, entry 49).
+     - the fault's entry, aimed at rejection_915
+     - caught in the CI run of commit 2df5c7e: with the fault, rejection_915 reads 36.9 dB at tt (41.7 to 50.8 dB at the other corners), and rejection_866 38.3 dB at tt and 38.5 dB at slow_hot
    * - C9
      - Agreement codes fixed in the bench miss the null at other corners.
      - serious
      - Fixed offsets from the bench's own model codes, at least six points at 45 dB or less.
      - agreement row
-     - not built yet
+     - run in CI at four corners: 12 points a corner, all at 36 to 44 dB, 0.018 to 0.026 dB of largest error
    * - C10
      - Rejection and linearity windows close before the switch-node ties settle.
      - serious
-     - The linearity bench runs the carrier for five time constants of the slowest off tie at a 100 ps step, then starts its 5 ps window from the slow nodes' settled DC. The rejection rows will use the same windows.
+     - The linearity bench runs the carrier for five time constants of the slowest off tie at a 100 ps step, then starts its 5 ps window from the slow nodes' settled DC. The rejection bench uses the same windows, because without the settle its figure moved by 0.58 dB at fast_cold, over the 0.2 dB that would allow a shorter one (doc/failures.rst, entry 48).
      - linearity and rejection rows; one long 5 ps run as the check
-     - linearity run in CI; rejection not built yet; the long run is in doc/failures.rst, entry 21
+     - linearity and rejection rows run in CI; the comparison without settle at four corners is design bench rejection_unsettled; the long run is in doc/failures.rst, entry 21
    * - C11
      - Rows were held at more corners than the lock names.
      - minor
@@ -270,9 +270,9 @@ The findings of the review of the first circuit are listed below. C6, C8, C9 and
    * - C12
      - The logic bench's plant, reset in mid-calibration and START high at reset release need stated ends.
      - minor
-     - Reset in mid-run returns the logic to idle, and START held high through reset starts nothing. Each has a logic bench case with that stated end. The plant with its parameters from a fixed case is not built yet.
+     - Reset in mid-run returns the logic to idle, and START held high through reset starts nothing. Each has a logic bench case with that stated end. The model's plant takes its parameters from tests/cases/plant_model.json, one characterisation at tt, and the model characterises YR and the gain from R to the drain.
      - logic bench cases
-     - reset and START cases: run in CI; model plant: not built yet
+     - run in CI: every case, the model case ending at 117/141 in 492 cycles
 
 6. Review of the drawn core
 ---------------------------
@@ -354,7 +354,7 @@ The drawn core and the corner repairs were reviewed as built, and the plan was r
      - serious
      - The table is re-priced (architecture, verification section). The linearity bench needs only its -6 dBm windows and AC references. A settled rejection window was timed at tt before the model's work.
      - CPU times in the README, core-minutes of CI
-     - CI run on commit da3bd0c: 97.0 core-minutes; the whole transient, linearity, offset, tune, null, hold and a settled rejection window are over their own allocations, open in signoff/pending
+     - CI run on commit 2df5c7e: 184.2 core-minutes, over the 160; the settled rejection bench, run for its rows and for the hold fault, takes about 62 core-minutes against 16, and the whole transient, linearity, offset, tune, null and hold are over their own allocations, open in signoff/pending
    * - E12
      - `make search` in a fresh clone stops with no GDS.
      - moderate

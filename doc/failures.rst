@@ -291,9 +291,9 @@ Driven through the amplifier, the drain's DC shift with the carrier reaches the 
 48. Rejection window read before the slow nodes settled
 -------------------------------------------------------
 
-To keep inside its CPU share, the rejection bench first read its window from the carrier-free operating point at the model's codes. One run with the full settle beside it (design bench rejection_settled, signoff sim, extracted core, four corners) moved the figures at 866 and 915 MHz by 0.015 and 0.092 dB at tt, 0.005 and 0.048 dB at slow_hot, 0.008 and 0.198 dB at slow_cold, and 0.578 and 0.297 dB at fast_cold. At fast_cold that is over the 0.2 dB that would let the bench settle for less than five tie time constants. A 200 ns settle did no better (0.503 dB at fast_cold and 866 MHz, 0.396 dB at slow_cold and 915 MHz). Over the settle the tuning gates and the DAC output first fall by a few tenths of a millivolt and then rise by up to 0.85 mV, so a short settle stops them partway. The bench now settles for five time constants of the slowest off bit's tie at every corner, as the linearity bench does, and design bench rejection_unsettled keeps the comparison. To win back CPU, a working copy of the bench started its window with 12 ns for the fast nodes instead of 24 ns, from the same settled levels (signoff sim, four corners). That moved the figures by 0.11 to 0.96 dB (0.96 dB at slow_cold and 915 MHz), so the window keeps 24 ns. With the full settle the bench reads 2.5 ps within 0.281 dB (866 MHz) and 0.179 dB (915 MHz) of 5 ps at tt (design bench rejection_fine).
+To keep inside its CPU share, the rejection bench first read its window from the carrier-free operating point at the model's codes. One run with the full settle beside it (design bench rejection_settled, signoff sim, extracted core, four corners) moved the figures at 866 and 915 MHz by 0.015 and 0.092 dB at tt, 0.005 and 0.048 dB at slow_hot, 0.008 and 0.198 dB at slow_cold, and 0.578 and 0.297 dB at fast_cold. At fast_cold that is over the 0.2 dB that would let the bench settle for less than five tie time constants. A 200 ns settle did no better (0.503 dB at fast_cold and 866 MHz, 0.396 dB at slow_cold and 915 MHz). Over the settle the tuning gates and the DAC output first fall by a few tenths of a millivolt and then rise by up to 0.85 mV, so a short settle stops them partway. The bench now settles for five time constants of the slowest off bit's tie at every corner, as the linearity bench does, and design bench rejection_unsettled keeps the comparison. To win back CPU, a working copy of the bench started its window with 12 ns for the fast nodes instead of 24 ns, from the same settled levels (signoff sim, four corners). That moved the figures by 0.11 to 0.96 dB (0.96 dB at slow_cold and 915 MHz), so the window keeps 24 ns. A settle at a 150 or 200 ps step instead of 100 ps moved the figures by 0.22 dB or less (fast_cold, 866 MHz) but took as much CPU (working copies of the bench, signoff sim, four corners), because the solver's own step control, not the step limit, sets the step there, so the settle keeps 100 ps. With the full settle the bench reads 2.5 ps within 0.281 dB (866 MHz) and 0.179 dB (915 MHz) of 5 ps at tt (design bench rejection_fine).
 
 49. Model-moving fault that stopped the characterisation
 --------------------------------------------------------
 
-The first circuit fault for the model wired the detector's follower gates to its bias node. The detector then rectified almost nothing, and the characterisation stopped on the hold's memory step (0.004 mV, under the 1 mV that it needs) before the model could calibrate. The fault was caught by a failed run rather than by worse codes, so it did not test the model. A second slip, the hold's dummy switch drawn at full width, moved the model's codes but left the rejection rows at 41.3 dB or more at every corner (signoff sim, extracted core). The fault now drives the dummy from SAMPLE instead of SAMPLE_B, which gives a hold pedestal of -0.95 to -1.58 mV over the corners. That was beyond the ±1 mV that the offset characterisation probed, so its probe range is now about ±4 mV with two more steps. The resolution stays 2.5 uV, and the clean tt offset reads 7.8 uV against 8.0 uV before. With the fault, all 8 samples at tt calibrate to 35.5 to 38.3 dB in the model, because the DAC search never moves from code 128. Aimed at cal_rejection, the fault was not counted as caught in a CI run, because the characterisation of one faulty sample (slow_hot, sample 1) could place the comparator's threshold only within 54 uV and gave no figure. It is aimed at rejection_915 instead, whose runs are at nominal values, where the faulty characterisation ran at all four corners.
+The first circuit fault for the model wired the detector's follower gates to its bias node. The detector then rectified almost nothing, and the characterisation stopped on the hold's memory step (0.004 mV, under the 1 mV that it needs) before the model could calibrate. The fault was caught by a failed run rather than by worse codes, so it did not test the model. A second slip, the hold's dummy switch drawn at full width, moved the model's codes but left the rejection rows at 41.3 dB or more at every corner (signoff sim, extracted core). The fault now drives the dummy from SAMPLE instead of SAMPLE_B, which gives a hold pedestal of -0.95 to -1.58 mV over the corners. That was beyond the ±1 mV that the offset characterisation probed, so its probe range is now about ±4 mV with two more steps. The resolution stays 2.5 uV, and the clean tt offset reads 7.8 uV against 8.0 uV before. With the fault, all 8 samples at tt calibrate to 35.5 to 38.3 dB in the model, because the DAC search never moves from code 128. Aimed at cal_rejection, the fault was not counted as caught in a CI run, because the characterisation of one faulty sample (slow_hot, sample 1) could place the comparator's threshold only within 54 uV and gave no figure. It is aimed at rejection_915 instead, whose runs are at nominal values, where the faulty characterisation ran at all four corners. In the CI run of commit 2df5c7e the fault read 36.9 dB at tt on rejection_915 and was caught.

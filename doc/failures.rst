@@ -291,7 +291,7 @@ Driven through the amplifier, the drain's DC shift with the carrier reaches the 
 48. Rejection window read before the slow nodes settled
 -------------------------------------------------------
 
-To keep inside its CPU share, the rejection bench first read its window from the carrier-free operating point at the model's codes. One run with the full settle beside it (design bench rejection_settled, signoff sim, extracted core, four corners) moved the figures at 866 and 915 MHz by 0.015 and 0.092 dB at tt, 0.005 and 0.048 dB at slow_hot, 0.008 and 0.198 dB at slow_cold, and 0.578 and 0.297 dB at fast_cold. At fast_cold that is over the 0.2 dB that would let the bench settle for less than five tie time constants. A 200 ns settle did no better (0.503 dB at fast_cold and 866 MHz, 0.396 dB at slow_cold and 915 MHz). Over the settle the tuning gates and the DAC output first fall by a few tenths of a millivolt and then rise by up to 0.85 mV, so a short settle stops them partway. The bench now settles for five time constants of the slowest off bit's tie at every corner, as the linearity bench does, and design bench rejection_unsettled keeps the comparison. To win back CPU, a working copy of the bench started its window with 12 ns for the fast nodes instead of 24 ns, from the same settled levels (signoff sim, four corners). That moved the figures by 0.11 to 0.96 dB (0.96 dB at slow_cold and 915 MHz), so the window keeps 24 ns. A settle at a 150 or 200 ps step instead of 100 ps moved the figures by 0.22 dB or less (fast_cold, 866 MHz) but took as much CPU (working copies of the bench, signoff sim, four corners), because the solver's own step control, not the step limit, sets the step there, so the settle keeps 100 ps. With the full settle the bench reads 2.5 ps within 0.281 dB (866 MHz) and 0.179 dB (915 MHz) of 5 ps at tt (design bench rejection_fine).
+To keep inside its CPU share, the rejection bench first read its window from the carrier-free operating point at the model's codes. One run with the full settle beside it (design bench rejection_settled, signoff sim, extracted core, four corners) moved the figures at 866 and 915 MHz by 0.015 and 0.092 dB at tt, 0.005 and 0.048 dB at slow_hot, 0.008 and 0.198 dB at slow_cold, and 0.578 and 0.297 dB at fast_cold. At fast_cold that is over the 0.2 dB that would let the bench settle for less than five tie time constants. A 200 ns settle did no better (0.503 dB at fast_cold and 866 MHz, 0.396 dB at slow_cold and 915 MHz). Over the settle the tuning gates and the DAC output first fall by a few tenths of a millivolt and then rise by up to 0.85 mV, so a short settle stops them partway. The bench now settles for five time constants of the slowest off bit's tie at every corner, as the linearity bench does, and design bench rejection_unsettled keeps the comparison. To win back CPU, a working copy of the bench started its window with 12 ns for the fast nodes instead of 24 ns, from the same settled levels (signoff sim, four corners). That moved the figures by 0.11 to 0.96 dB (0.96 dB at slow_cold and 915 MHz), so the window keeps 24 ns. A settle at a 150 or 200 ps step instead of 100 ps moved the figures by 0.22 dB or less (fast_cold, 866 MHz) but took as much CPU (working copies of the bench, signoff sim, four corners), because the solver's own step control, not the step limit, sets the step there, so the settle keeps 100 ps. These were three attempts at the bench's CPU share of 120 s a corner, and none reached it, so the whole of CI stays over its 160 core-minutes (README, section 7). With the full settle the bench reads 2.5 ps within 0.281 dB (866 MHz) and 0.179 dB (915 MHz) of 5 ps at tt (design bench rejection_fine).
 
 49. Model-moving fault that stopped the characterisation
 --------------------------------------------------------

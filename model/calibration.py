@@ -19,9 +19,9 @@ import logic_bench
 
 
 def cpu_s():
+    """CPU seconds of this process and its children so far."""
     own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return own.ru_utime + own.ru_stime + front.child_cpu_s()
 
 
 def seed():

@@ -22,10 +22,6 @@ SOURCES = {
 }
 
 
-# sources of benches that run at no analog corner, whose figures signoff files under tt
-CORNERLESS = ("RTL", SOURCES["flow"])
-
-
 def sources():
     """{bench: source} from the main configuration: the drawn blocks that a bench simulates."""
     config = tomllib.loads(CONFIG.read_text())
@@ -45,6 +41,12 @@ def sources():
             text += " " + " ".join(drawn)
         found[bench["name"]] = "extracted core" if any(name in text for name in drawn) else "schematic"
     return found
+
+
+def cornerless():
+    """Benches that run at no analog corner, whose figures signoff files under tt."""
+    config = tomllib.loads(CONFIG.read_text())
+    return {bench["name"] for bench in config["bench"] if "no_corners" in bench}
 
 
 def rows(values_csv):
@@ -77,6 +79,7 @@ def table(values_csv):
     limits = tomllib.loads((ROOT / "signoff" / "furl.limits.toml").read_text())["spec"]
     measured = rows(values_csv)
     source_of = sources()
+    no_corner = cornerless()
     for row in limits:
         values = measured.get(row["name"])
         bench = row["figure"].split(".")[0]
@@ -91,7 +94,7 @@ def table(values_csv):
         figures = [entry[1] for entry in values]
         met = (value >= row["min"]) if "min" in row else (value <= row["max"])
         status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        place = "" if source_of[bench] in CORNERLESS else f" ({where})"
+        place = "" if bench in no_corner else f" ({where})"
         yield (f"{row['name']} ({unit})", bench, source_of[bench], f"{min(figures):.4g}", typical(values),
                f"{max(figures):.4g}", f"{value:.4g}{place}", limit, status)
 

@@ -326,7 +326,7 @@ Every row of the specification is listed below with its limit. The figures come 
      - 500.9 (fast_cold)
      - ≥ 431.25
      - met
-   * - tuning_step (%)
+   * - tuning_step (%), largest step between adjacent codes inside 258.75 to 431.25 ohm
      - tuning
      - extracted core
      - 0.5527
@@ -580,7 +580,7 @@ The null centre against the cap code, DAC at 128, extracted core (null_sweep at 
 
 .. image:: plot_null.png
 
-The tuning resistance against the DAC code, extracted tuning resistor driven by the DAC (bench tuning, four corners). The shaded band is 345 ohm ±25 %.
+The tuning resistance against the DAC code, extracted tuning resistor driven by the DAC (bench tuning, four corners). The shaded band is 345 ohm ±25 %, and the tuning_step row holds only the steps between adjacent codes that both lie inside it. The steps outside the band are not held to the row, and at slow_cold they are larger at the DAC's coarse-segment edges, every 16 codes: the largest is 1.08 % of the lower code's conductance, from code 63 to 64 (543.9 to 538.1 ohm), against 0.715 % inside the band. That figure is read from the bench's table of every code in one run of ``signoff sim signoff/furl.toml tuning --corner slow_cold`` on commit 5c365be, whose netlists and layout are those of the CI run.
 
 .. image:: plot_tuning.png
 

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import conductance_step
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "furl.toml"
 
@@ -20,6 +22,17 @@ SOURCES = {
     "agreement":   "model against extracted core",
     "flow":        "flow (routed logic)",
 }
+
+# what a row holds, where its name does not say it: the tuning step is read inside the band only
+NOTES = {
+    "tuning_step": f"largest step between adjacent codes inside {conductance_step.WINDOW_LOW_OHM:g} "
+                   f"to {conductance_step.WINDOW_HIGH_OHM:g} ohm",
+}
+
+
+def label(name, unit):
+    """The row cell: name, unit, and what the row holds where NOTES says it."""
+    return f"{name} ({unit})" + (f", {NOTES[name]}" if name in NOTES else "")
 
 
 def sources():
@@ -86,16 +99,15 @@ def table(values_csv):
         if bench not in source_of:
             continue
         limit = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
-        name = f"{row['name']} ({row['unit']})"
         if not values:
-            yield name, bench, source_of[bench], "", "", "", "no figure", limit, "missed"
+            yield label(row["name"], row["unit"]), bench, source_of[bench], "", "", "", "no figure", limit, "missed"
             continue
         where, value, unit = worst(row, values)
         figures = [entry[1] for entry in values]
         met = (value >= row["min"]) if "min" in row else (value <= row["max"])
         status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
         place = "" if bench in no_corner else f" ({where})"
-        yield (f"{row['name']} ({unit})", bench, source_of[bench], f"{min(figures):.4g}", typical(values),
+        yield (label(row["name"], unit), bench, source_of[bench], f"{min(figures):.4g}", typical(values),
                f"{max(figures):.4g}", f"{value:.4g}{place}", limit, status)
 
 

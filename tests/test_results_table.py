@@ -57,3 +57,11 @@ def test_typical_is_the_median_of_the_tt_samples():
     assert results_table.typical(values) == "48.5"
     assert results_table.typical([("tt", 6.1, "dB"), ("slow_hot", 5.2, "dB")]) == "6.1"
     assert results_table.typical([("slow_hot", 5.2, "dB")]) == ""
+
+
+def test_tuning_step_row_names_its_window(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ntuning_step,slow_cold,0.7149,%,schematic\n")
+    names = [cells[0] for cells in results_table.table(path)]
+    assert "tuning_step (%), largest step between adjacent codes inside 258.75 to 431.25 ohm" in names
+    assert "gain (dB)" in names

@@ -51,7 +51,7 @@ Each figure below names the bench that made it and its source: the extracted cor
 | capbank_max (pF) | capbank | extracted core | 5.021 | 5.021 (tt) | ≥ 4.8 | met |
 | tuning_low (ohm) | tuning | extracted core | 209.3 | 234.3 (slow_hot) | ≤ 258.75 | met |
 | tuning_high (ohm) | tuning | extracted core | 556.1 | 500.9 (fast_cold) | ≥ 431.25 | met |
-| tuning_step (%) | tuning | extracted core | 0.6179 | 0.7149 (slow_cold) | ≤ 1 | met |
+| tuning_step (%), largest step between adjacent codes inside 258.75 to 431.25 ohm | tuning | extracted core | 0.6179 | 0.7149 (slow_cold) | ≤ 1 | met |
 | rx_match (dB) | match | extracted core | 12.29 | 11.51 (fast_cold) | ≥ 10 | met |
 | hold_cap (pF) | hold | schematic | 3.19 | 2.869 (fast_cold) | ≥ 2.5 | met |
 | comparator_noise (uV rms) | comparator | schematic | 60.55 | 69.96 (slow_hot) | ≤ 100 | met |
@@ -156,7 +156,7 @@ The repository is laid out as listed below.
 
 ## 7. Run times
 
-`.ci/run` was run on commit 2df5c7e in a fresh clone with an empty HOME, on 8 cores. It took 2530 s of wall time and ended green, with SIGNOFF PASS for the main configuration and for the three drawn blocks, all four planted faults caught, and 264 tests passed. Its table of values is the one in section 2. No bench log of the run holds 'Transient op started'. The commits after 2df5c7e change the README, the datasheet, the design review table, the design failures, the pending list and the plots in doc/, and two readers that CI's figures do not depend on: the results table now takes its corner-free benches from the configuration (its table of the CI run's values is the same, row for row), and the calibration bench's CPU reader calls furl_front's. The tests were run again on them, but CI was not. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
+`.ci/run` was run on commit 2df5c7e in a fresh clone with an empty HOME, on 8 cores. It took 2530 s of wall time and ended green, with SIGNOFF PASS for the main configuration and for the three drawn blocks, all four planted faults caught, and 264 tests passed. Its table of values is the one in section 2. No bench log of the run holds 'Transient op started'. The commits after 2df5c7e change the README, the datasheet, the design review table, the design failures, the pending list and the plots in doc/, and two readers that CI's figures do not depend on: the results table now takes its corner-free benches from the configuration and names the window of the tuning_step row in that row's cell (its table of the CI run's values is otherwise the same, row for row), and the calibration bench's CPU reader calls furl_front's. The tests were run again on them, but CI was not. The CPU time of each `signoff run`, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
 
 | configuration | user s | system s | core-minutes |
 |---|---|---|---|

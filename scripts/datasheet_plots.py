@@ -15,6 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import conductance_step
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 NULL_LINE = re.compile(r"^null_code_(\d+)_mhz\s*=\s*(\S+)\s*$")
@@ -115,7 +117,7 @@ def plot_tuning(run):
     for corner in CORNERS:
         codes, ohms = tuning_codes(Path(run) / "spec" / "tuning" / corner / "tuning_codes.txt")
         axes.plot(codes, ohms, linewidth=1, label=corner)
-    axes.axhspan(258.75, 431.25, color="grey", alpha=0.08)
+    axes.axhspan(conductance_step.WINDOW_LOW_OHM, conductance_step.WINDOW_HIGH_OHM, color="grey", alpha=0.08)
     axes.legend(fontsize=8)
     save(fig, "plot_tuning.png")
 

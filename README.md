@@ -156,7 +156,7 @@ The repository is laid out as listed below.
 
 ## 7. Run times
 
-`.ci/run` was run on commit 2df5c7e in a fresh clone with an empty HOME, on 8 cores. It took 2530 s of wall time and ended green, with SIGNOFF PASS for the main configuration and for the three drawn blocks, all four planted faults caught, and 264 tests passed. Its table of values is the one in section 2. No bench log of the run holds 'Transient op started'. The commits after 2df5c7e change the README, the datasheet, the design review table, the design failures, the pending list and the plots in doc/, and two readers that CI's figures do not depend on: the results table now takes its corner-free benches from the configuration and names the window of the tuning_step row in that row's cell (its table of the CI run's values is otherwise the same, row for row), and the calibration bench's CPU reader calls furl_front's. `.ci/run` was run again on commit 010c050, the last of them, in a fresh clone with an empty HOME on 8 cores. It ended green with SIGNOFF PASS for all four configurations, all four planted faults caught and 265 tests passed, and no bench log holds 'Transient op started'. Its values give section 2's table row for row. It took 2665 s of wall time and 11627.21 s user and 149.01 s system, 196.3 core-minutes (signoff/furl.toml 194.7 of them). The commit after it changes only this paragraph. The CPU time of each `signoff run` in the run on 2df5c7e, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
+`.ci/run` was run on commit 2df5c7e in a fresh clone with an empty HOME, on 8 cores. It took 2530 s of wall time and ended green, with SIGNOFF PASS for the main configuration and for the three drawn blocks, all four planted faults caught, and 264 tests passed. Its table of values is the one in section 2. No bench log of the run holds 'Transient op started'. The commits after 2df5c7e change the README, the datasheet, the design review table, the design failures, the pending list and the plots in doc/, and two readers that CI's figures do not depend on: the results table now takes its corner-free benches from the configuration and names the window of the tuning_step row in that row's cell (its table of the CI run's values is otherwise the same, row for row), and the calibration bench's CPU reader calls furl_front's. `.ci/run` was run again on commit 010c050, the last of them, in a fresh clone with an empty HOME on 8 cores. It ended green with SIGNOFF PASS for all four configurations, all four planted faults caught and 265 tests passed, and no bench log holds 'Transient op started'. Its values give section 2's table row for row. It took 2665 s of wall time and 11627.21 s user and 149.01 s system, 196.3 core-minutes (signoff/furl.toml 194.7 of them). The commits after it change only this paragraph and the place from which the datasheet's tuning plot takes the bounds of its shaded band, which are the same. The CPU time of each `signoff run` in the run on 2df5c7e, children included, is listed below against the 160 core-minutes that the architecture allows the whole of CI.
 
 | configuration | user s | system s | core-minutes |
 |---|---|---|---|
